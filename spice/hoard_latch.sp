@@ -29,8 +29,43 @@ xcolumn13 bl13 blb13 dq13 Q13 pch_b wden se VDD VSS hl_column
 xcolumn14 bl14 blb14 dq14 Q14 pch_b wden se VDD VSS hl_column
 xcolumn15 bl15 blb15 dq15 Q15 pch_b wden se VDD VSS hl_column
 
-* control lines across the 16 columns, about 60 um of metal 1 each
-cpch_b pch_b VSS 12f
-cwden wden VSS 12f
-cse se VSS 12f
+* periphery wire loads
+* The lengths follow the drawn array's pitch, with the controller at the lower left corner, the decoder
+* to the left of the rows and the column slices below the columns at the column pitch. Each load is
+* scaled by the kit's sw_fox_cap, so that it follows the corner's cap setting.
+.param column_pitch = 5.0
+.param row_pitch = 3.0
+.param decoder_width = 20
+.param wire_per_um = 0.16f
+
+* control lines across the columns
+cpch_b pch_b VSS {wire_per_um*sw_fox_cap*(decoder_width + 16*column_pitch)}
+cse se VSS {wire_per_um*sw_fox_cap*(decoder_width + 16*column_pitch)}
+cwden wden VSS {wire_per_um*sw_fox_cap*(decoder_width + 16*column_pitch + 16*row_pitch)}
+
+* word-line enables up the decoder, address into the predecoders
+cwlen_w wlen_w VSS {wire_per_um*sw_fox_cap*16*row_pitch}
+cwlen_r wlen_r VSS {wire_per_um*sw_fox_cap*16*row_pitch}
+caq0 aq0 VSS {wire_per_um*sw_fox_cap*decoder_width}
+caq1 aq1 VSS {wire_per_um*sw_fox_cap*decoder_width}
+caq2 aq2 VSS {wire_per_um*sw_fox_cap*decoder_width}
+caq3 aq3 VSS {wire_per_um*sw_fox_cap*decoder_width}
+
+* write data to each column
+cdq0 dq0 VSS {wire_per_um*sw_fox_cap*(decoder_width + 0.5*column_pitch)}
+cdq1 dq1 VSS {wire_per_um*sw_fox_cap*(decoder_width + 1.5*column_pitch)}
+cdq2 dq2 VSS {wire_per_um*sw_fox_cap*(decoder_width + 2.5*column_pitch)}
+cdq3 dq3 VSS {wire_per_um*sw_fox_cap*(decoder_width + 3.5*column_pitch)}
+cdq4 dq4 VSS {wire_per_um*sw_fox_cap*(decoder_width + 4.5*column_pitch)}
+cdq5 dq5 VSS {wire_per_um*sw_fox_cap*(decoder_width + 5.5*column_pitch)}
+cdq6 dq6 VSS {wire_per_um*sw_fox_cap*(decoder_width + 6.5*column_pitch)}
+cdq7 dq7 VSS {wire_per_um*sw_fox_cap*(decoder_width + 7.5*column_pitch)}
+cdq8 dq8 VSS {wire_per_um*sw_fox_cap*(decoder_width + 8.5*column_pitch)}
+cdq9 dq9 VSS {wire_per_um*sw_fox_cap*(decoder_width + 9.5*column_pitch)}
+cdq10 dq10 VSS {wire_per_um*sw_fox_cap*(decoder_width + 10.5*column_pitch)}
+cdq11 dq11 VSS {wire_per_um*sw_fox_cap*(decoder_width + 11.5*column_pitch)}
+cdq12 dq12 VSS {wire_per_um*sw_fox_cap*(decoder_width + 12.5*column_pitch)}
+cdq13 dq13 VSS {wire_per_um*sw_fox_cap*(decoder_width + 13.5*column_pitch)}
+cdq14 dq14 VSS {wire_per_um*sw_fox_cap*(decoder_width + 14.5*column_pitch)}
+cdq15 dq15 VSS {wire_per_um*sw_fox_cap*(decoder_width + 15.5*column_pitch)}
 .ends hoard_latch

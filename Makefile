@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/hoard_latch.toml
 export TMPDIR ?= /tmp
 
-.PHONY: build sim check test signoff clean
+.PHONY: build sim check test signoff crossings clean
 
 build: build/hl_ctrl.sp build/spice/hl_array.sp build/benches/macro/read.sp
 
@@ -28,6 +28,18 @@ build/benches/macro/read.sp: benches/gen_benches.py
 # the macro writes and reads at typical, low-power at 1.2 V and fast at 1.8 V
 sim: build
 	signoff sim $(CONFIG) checkerboard --corner tt --at vdd=1.2,1.8
+
+# each block's shortest bench once at the crossings of the supply, temperature and wire-load ranges,
+# outside CI; doc/crossings.rst records the results
+CROSSINGS := benches/crossings.toml
+CROSSING_BENCHES := write_lp sa_offset write_margin leakage
+crossings: build
+	signoff sim $(CROSSINGS) read_lp $(CROSSING_BENCHES) --samples 1 -j 2 --out build/crossings/low_supply_1v2 \
+		--corner ss_cold,sf_cold,ff_hot,fs_hot,ff_hot_cap_high,ss_cold_cap_low --at vdd=1.2
+	signoff sim $(CROSSINGS) read_fast $(CROSSING_BENCHES) --samples 1 -j 2 --out build/crossings/low_supply_1v62 \
+		--corner ss_cold,sf_cold,ff_hot,fs_hot,ff_hot_cap_high,ss_cold_cap_low --at vdd=1.62
+	signoff sim $(CROSSINGS) read_fast $(CROSSING_BENCHES) --samples 1 -j 2 --out build/crossings/high_supply_1v98 \
+		--corner ss_hot,ff_cold --at vdd=1.98
 
 test:
 	$(PYTHON) -m pytest -q tests

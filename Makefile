@@ -4,7 +4,7 @@ export TMPDIR ?= /tmp
 
 .PHONY: build sim check test signoff clean
 
-build: build/hl_ctrl.sp build/spice/hl_array.sp build/benches/macro/read.sp
+build: build/hl_ctrl.sp build/spice/hl_array.sp build/benches/macro/read.sp build/gds/hl_array.gds
 
 PDK_ROOT ?= /opt/pdk
 
@@ -24,6 +24,10 @@ build/spice/hl_array.sp: spice/gen_array.py spice/hl_bitcell.sp
 
 build/benches/macro/read.sp: benches/gen_benches.py
 	$(PYTHON) benches/gen_benches.py build/benches/macro
+
+# the drawn array
+build/gds/hl_array.gds: layout/hl_array.py
+	$(PYTHON) layout/hl_array.py $@
 
 # the macro writes and reads at typical, low-power at 1.2 V and fast at 1.8 V
 sim: build

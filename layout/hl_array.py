@@ -92,8 +92,8 @@ def half(cell, flip):
     put(MCON, READ + 0.125, 1.22, READ + 0.295, 1.39)
     put(MET1, READ + 0.05, 1.16, READ + 0.37, 1.45)
     put(VIA, READ + 0.135, 1.23, READ + 0.285, 1.38)
-    put(MET2, READ + 0.05, 0.715, READ + 0.37, 1.435)
-    put(VIA2, READ + 0.11, 0.80, READ + 0.31, 1.00)
+    put(MET2, READ + 0.05, 0.605, READ + 0.37, 1.435)
+    put(VIA2, READ + 0.11, 0.69, READ + 0.31, 0.89)
 
     put(MCON, STRIP + 1.15, HEIGHT - 0.085, STRIP + 1.32, HEIGHT + 0.085)
     put(MET1, STRIP + 1.075, HEIGHT - 0.145, STRIP + 1.395, HEIGHT + 0.145)
@@ -135,8 +135,8 @@ def bitcell():
     rect(cell, LI, STRIP + 0.98, 1.08, WIDTH - PMOS - 0.045, 1.325)
     rect(cell, LI, WIDTH - PMOS - 0.375, 0.545, WIDTH - PMOS - 0.045, 1.325)
 
-    # row ground in metal 3
-    rect(cell, MET3, 0, 0.70, WIDTH, 1.10)
+    # row ground in metal 3, centred so that it keeps the same distance from both neighbours
+    rect(cell, MET3, 0, HEIGHT / 2 - 0.165, WIDTH, HEIGHT / 2 + 0.165)
 
     # wells and p+ implant, with the n-tap left out of it
     rect(cell, NWELL, PMOS - 0.18, 0, WIDTH - PMOS + 0.18, HEIGHT)
@@ -194,7 +194,8 @@ def array(bit):
         label(top, MET2, f"BLB{col}", complement, HEIGHT / 2)
     for row in range(ROWS):
         base = row * HEIGHT
-        word, ground = (base + 0.385, base + 0.9) if row % 2 == 0 else (base + HEIGHT - 0.385, base + HEIGHT - 0.9)
+        word = base + 0.385 if row % 2 == 0 else base + HEIGHT - 0.385
+        ground = base + HEIGHT / 2
         label(top, MET1, f"WL{row}", 0.2, word)
         label(top, MET3, f"RWLB{row}", 0.2, ground)
     label(top, MET3, "VDD", 0.2, top_edge + 0.6)

@@ -1,0 +1,151 @@
+Bit-cell array layout
+=====================
+
+The array is the only drawn block of hoard-latch. layout/hl_array.py draws one cell, hl_bitcell, and places it
+16 by 16 into build/gds/hl_array.gds under the top cell hl_array (``make build`` runs it). The ordinary logic
+rules of SKY130 apply: the layout carries no SRAM marker and no rule exception, and it is clean in Magic's full
+rule deck and in the kit's KLayout deck. Magic's extraction matches spice/hl_array.sp in netgen, device sizes
+included. signoff/hl_array.toml signs the array off as a block of kind analog, and signoff/hoard_latch.toml
+simulates it extracted (capacitance only) in the macro benches.
+
+.. figure:: hl_array_layout.png
+
+   The whole array (top) and its first two rows and columns drawn eight times larger (bottom), made by
+   doc/plot_layout.py from build/gds/hl_array.gds.
+
+Cell
+----
+
+Word lines and row grounds run along a row (x), bitlines and supplies along a column (y). The cell is split at
+its vertical axis into a BL half and a BLB half. From the outer edge to the axis, each half holds the read
+buffer, one diffusion strip with the access device below the pull-down, a gap that holds the storage gate's
+contact and a p-tap, and the pull-up inside the n-well that runs down the middle of the column. One poly line
+per half is the gate of the read buffer, the pull-down and the pull-up, so each storage node drives its three
+gates without a contact.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W / L (um)
+     - Drawn
+   * - Xaq, Xaqb (access)
+     - 0.6 / 0.35
+     - lower part of the strip, gate on the word-line poly
+   * - Xpdq, Xpdqb (pull-down)
+     - 0.84 / 0.5
+     - upper part of the strip, source on the supply edge
+   * - Xrbl, Xrblb (read buffer)
+     - 0.42 / 0.35
+     - own strip at the outer edge, drain on BL, source on RWLB
+   * - Xpuq, Xpuqb (pull-up)
+     - 0.42 / 0.35
+     - n-well strip beside the axis, source on the supply edge
+
+The lower edge of the cell (y = 0) carries the access devices' bitline contacts, and the upper edge
+(y = 1.58 um) carries the pull-down and pull-up sources, the p-taps and the n-tap. Both edges are shared with
+the mirrored neighbouring row. The read buffer's bitline contact sits just below its gate and reaches the
+shared bitline contact through local interconnect, which keeps its drain junction small.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Layer
+     - Width (um)
+     - Contacts
+   * - BL, BLB
+     - metal 2, along the column over the access strip
+     - 0.26
+     - one via stack per two cells on the shared contact
+   * - WL
+     - poly gate line under both pull-ups, strapped by metal 1 along the row
+     - 0.35 poly, 0.23 metal 1
+     - one poly contact per cell on the axis
+   * - RWLB
+     - metal 3 along the row, centred in the cell
+     - 0.33
+     - one stack (local interconnect to metal 3) per read buffer
+   * - VDD
+     - metal 2 on the cell axis, metal 3 strap above the last row
+     - 0.26 (0.6 strap)
+     - pull-up sources and n-tap, once per two rows
+   * - VSS
+     - metal 2 over each p-tap (two per cell), metal 3 strap below the first row
+     - 0.26 (0.6 strap)
+     - pull-down sources and p-taps, once per two rows
+
+Array
+-----
+
+Odd columns are mirrored about their left edge and odd rows about their lower edge, so neighbours share the
+bitline contacts, the supply contacts and the taps. Both ends of each column are bitline edges, where the shared
+contact is half outside the last row. In odd columns the BL half lies on the right.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - cell pitch along a row (x)
+     - 6.82 um
+   * - cell pitch along a column (y)
+     - 1.58 um
+   * - cell area
+     - 10.78 um2
+   * - array, cells only
+     - 109.12 by 25.28 um, 2759 um2, 10.78 um2 a bit
+   * - array with the supply straps (signoff figure hl_array.area_um2)
+     - 109.12 by 27.08 um, 2955 um2, 11.54 um2 a bit
+
+Every port is labelled on metal in the top cell with the schematic's name: BL0 to BL15 and BLB0 to BLB15 on
+metal 2 inside the first row, WL0 to WL15 on metal 1 and RWLB0 to RWLB15 on metal 3 at the left edge, VDD and
+VSS on their metal 3 straps.
+
+Taps and wells
+--------------
+
+Every pair of rows shares one n-tap on the cell axis and two p-taps in the gaps beside the n-well, all on the
+supply edge and tied to the supply lines through their own contacts. No device is more than about 2 um from a
+tap of its well, against the 15 um of the latch-up rules. The n-well is one strip down each column, continuous
+across all rows, so no well spacing arises between rows.
+
+Symmetry
+--------
+
+The two halves are mirror images for all eight devices, the bitline and row-ground contacts, the word-line
+poly and the supply contacts, so BL and BLB, the two read buffers and the two access devices see the same
+wiring. The cross-coupling alone cannot be mirrored, because the wire from Q to the right-hand gate and the wire
+from QB to the left-hand gate must cross. Q crosses the axis in metal 1 to the right gate contact, and QB runs
+back in local interconnect over both pull-up gates. Extraction gives 1.51 fF of wiring on Q and 1.32 fF on QB.
+
+Extracted line capacitance
+--------------------------
+
+The wiring capacitance of each line is the sum of every extracted capacitor that touches it, to ground or to
+another net, from ``signoff extract signoff/hl_array.toml hl_array`` (build/extracted/hl_array.spice, Magic,
+capacitance only), read by ``python3 layout/line_caps.py build/extracted/hl_array.spice BL BLB WL RWLB``. The
+table gives the largest line of each kind. The estimates are the values of spice/hl_array_wires.sp, which the
+macro no longer places.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Extracted wiring
+     - Estimate replaced
+   * - bitline (BL1, BLB0)
+     - 9.02 fF, 9.06 fF
+     - 7.7 fF
+   * - word line (WL1)
+     - 38.8 fF
+     - 12.8 fF
+   * - row ground (RWLB0)
+     - 26.3 fF
+     - 14.4 fF
+
+The word line's largest parts are its coupling to the storage nodes of its own cells (9.9 fF) and to the
+neighbouring row's word line across the shared bitline edge (9.8 fF), where the two poly lines run 0.28 um
+apart. About half of the row ground's wiring is coupling to the two neighbouring row grounds (12.7 fF), or to a
+supply strap in the first and last rows, and those sit at VDD while a row is read. The devices' junction and gate
+capacitance comes on top of these figures. It was not measured here.

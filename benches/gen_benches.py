@@ -153,7 +153,7 @@ def preload(program):
         nodes = []
         for column, bit in enumerate(bits(word)):
             cell = f"xdut.xarray.xr{row}c{column}"
-            nodes.append(f"v({cell}.q)={level if bit else 0} v({cell}.qb)={0 if bit else level}")
+            nodes.append(f"v({cell}_q)={level if bit else 0} v({cell}_qb)={0 if bit else level}")
         lines += [".ic " + " ".join(nodes[start:start + 4]) for start in range(0, WIDTH, 4)]
     return lines
 
@@ -254,7 +254,7 @@ class Control:
         self.let("written", "0")
         for column, one in enumerate(bits(cycle.word)):
             cell = f"xdut.xarray.xr{cycle.row}c{column}"
-            rising, falling = (f"{cell}.q", f"{cell}.qb") if one else (f"{cell}.qb", f"{cell}.q")
+            rising, falling = (f"{cell}_q", f"{cell}_qb") if one else (f"{cell}_qb", f"{cell}_q")
             self.meas(f"trise{column}", f"when v({rising})=$&high rise=1 td=$&tclk{index}")
             self.meas(f"tfall{column}", f"when v({falling})=$&low fall=1 td=$&tclk{index}")
             self.keep_max("written", f"trise{column} - tclk{index}")
@@ -320,7 +320,7 @@ def column_nodes(kind):
 
 
 def cell_nodes(row):
-    return [f"v(xdut.xarray.xr{row}c{column}.{node})" for column in range(WIDTH) for node in ("q", "qb")]
+    return [f"v(xdut.xarray.xr{row}c{column}_{node})" for column in range(WIDTH) for node in ("q", "qb")]
 
 
 READ_WORD = 0x5A3C

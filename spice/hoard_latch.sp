@@ -32,8 +32,9 @@ xcolumn15 bl15 blb15 dq15 Q15 pch_b wden se VDD VSS hl_column
 * The lengths follow the drawn array's pitch, with the controller at the lower left corner, the decoder
 * to the left of the rows and the column slices below the columns at the column pitch. Each load is
 * scaled by the kit's sw_fox_cap, so that it follows the corner's cap setting.
-.param column_pitch = 5.0
-.param row_pitch = 3.0
+* drawn cell pitch of layout/hl_array.py, along a row and along a column (um)
+.param column_pitch = 6.82
+.param row_pitch = 1.58
 .param decoder_width = 20
 .param wire_per_um = 0.16f
 

@@ -99,3 +99,31 @@ With one stage, from the inverted tap, the swing fell to 422 mV at ss_cold but t
 47 mV, too close to six offset sigmas (about 45 mV). The two-stage pulse is kept, because the split is a locked
 goal and the swing costs only read energy. The row stays open in signoff/pending; a pulse ended by a replica
 bitline would track the read current instead of the gate delay.
+
+Initial conditions lost on the extracted array
+----------------------------------------------
+
+The first macro run on the extracted array stopped at parsing with an .ic syntax error. The benches preloaded
+the cells through the hierarchy (v(xdut.xarray.xr0c0.q)), and Magic writes the array flat, with the inner nets
+named xr0c0_q. The array generator now writes the schematic array flat as well, device by device from
+spice/hl_bitcell.sp, and names each cell's inner nets as the extraction does. The benches preload and probe
+xdut.xarray.xr0c0_q, which both views have, and LVS still matches.
+
+Word line three times its estimate
+----------------------------------
+
+The extracted word line carries 38.8 fF of wiring against the 12.8 fF estimated before the array was drawn,
+because the poly word line couples to its own cells' storage nodes (9.9 fF) and runs 0.28 um from the next
+row's word line across the shared bitline edge (9.8 fF). The estimate had counted only metal over field. The
+decoder's word-line driver sees the extracted figure in every macro bench now. The read_fast run at ss_cold,
+1.62 V on the extracted array (commit 0655073, ``signoff sim signoff/hoard_latch.toml read_fast --corner
+ss_cold --at vdd=1.62``) gave an access time of 4.41 ns against 4.26 ns on the schematic.
+
+Pull-up fault lost its effect
+-----------------------------
+
+Once the macro simulated the extracted array, the planted pull-up fault, which shortened the pull-ups in
+spice/hl_bitcell.sp only, no longer reached any simulation. The patch now shortens the drawn pull-up gate in
+layout/hl_array.py as well, and its build step redraws the array and retypes spice/hl_array.sp, so LVS
+still matches in the faulted copy. There, hold leakage at ff_hot, 1.4 V reads 1132 pA a bit (limit 1000 pA)
+on the extracted array.

@@ -117,7 +117,8 @@ because the poly word line couples to its own cells' storage nodes (9.9 fF) and 
 row's word line across the shared bitline edge (9.8 fF). The estimate had counted only metal over field. The
 decoder's word-line driver sees the extracted figure in every macro bench now. The read_fast run at ss_cold,
 1.62 V on the extracted array (commit 0655073, ``signoff sim signoff/hoard_latch.toml read_fast --corner
-ss_cold --at vdd=1.62``) gave an access time of 4.41 ns against 4.26 ns on the schematic.
+ss_cold --at vdd=1.62``) gave an access time of 4.41 ns, against 4.26 ns at the same corner in the last sign-off
+run on the schematic.
 
 Pull-up fault lost its effect
 -----------------------------

@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/hoard_latch.toml
+ARRAY_CONFIG := signoff/hl_array.toml
 export TMPDIR ?= /tmp
 
 .PHONY: build sim check test signoff crossings clean
@@ -48,8 +49,11 @@ crossings: build
 test:
 	$(PYTHON) -m pytest -q tests
 
+# the drawn array, then the macro; both run even when the first fails, and the worse exit code is kept
 signoff: build
-	signoff run $(CONFIG) -j 6
+	signoff run $(ARRAY_CONFIG) -j 6; first=$$?; \
+	signoff run $(CONFIG) -j 6; second=$$?; \
+	exit $$(( first > second ? first : second ))
 
 check: build test signoff
 	@echo "--- signoff/pending"

@@ -35,15 +35,15 @@ sim: build
 	signoff sim $(CONFIG) checkerboard --corner tt --at vdd=1.2,1.8
 
 # each block's shortest bench once at the crossings of the supply, temperature and wire-load ranges,
-# outside CI; doc/crossings.rst records the results
+# outside CI; a missed row does not stop the next run, and doc/crossings.rst records the results
 CROSSINGS := benches/crossings.toml
 CROSSING_BENCHES := write_lp sa_offset write_margin leakage
 crossings: build
-	signoff sim $(CROSSINGS) read_lp $(CROSSING_BENCHES) --samples 0 -j 2 --out build/crossings/low_supply_1v2 \
+	-signoff sim $(CROSSINGS) read_lp $(CROSSING_BENCHES) --samples 0 -j 2 --out build/crossings/low_supply_1v2 \
 		--corner ss_cold,sf_cold,ff_hot,fs_hot,ff_hot_cap_high,ss_cold_cap_low --at vdd=1.2
-	signoff sim $(CROSSINGS) read_fast $(CROSSING_BENCHES) --samples 0 -j 2 --out build/crossings/low_supply_1v62 \
+	-signoff sim $(CROSSINGS) read_fast $(CROSSING_BENCHES) --samples 0 -j 2 --out build/crossings/low_supply_1v62 \
 		--corner ss_cold,sf_cold,ff_hot,fs_hot,ff_hot_cap_high,ss_cold_cap_low --at vdd=1.62
-	signoff sim $(CROSSINGS) read_fast $(CROSSING_BENCHES) --samples 0 -j 2 --out build/crossings/high_supply_1v98 \
+	-signoff sim $(CROSSINGS) read_fast $(CROSSING_BENCHES) --samples 0 -j 2 --out build/crossings/high_supply_1v98 \
 		--corner ss_hot,ff_cold --at vdd=1.98
 
 test:

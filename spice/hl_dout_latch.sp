@@ -14,7 +14,8 @@ Xreset_na QBI SAO RESET_MID VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 Xreset_nb RESET_MID QI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * q driver
-* 2 to 1 inverter for a buf_2 input and 10 fF
-Xdrive_p Q QBI VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xdrive_n Q QBI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* Sized for a buf_2 input and 10 fF and no more, because its gate is the latch's own load and all 16
+* outputs toggle on a read of the complement word.
+Xdrive_p Q QBI VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xdrive_n Q QBI VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
 .ends

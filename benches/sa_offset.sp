@@ -1,57 +1,287 @@
-sa_offset: sense amplifier input offset by bisection
+sa_offset: sense amplifier offset through the macro's sense-enable network
 
+.include spice/hl_bitcell.sp
 .include spice/hl_precharge.sp
+.include spice/hl_write_driver.sp
 .include spice/hl_sense_amp.sp
 .include spice/hl_dout_latch.sp
 
-* split in mV, bitlines centred 50 mV below the supply
-.param split=0
-.param common=0.05
+* mode follows the supply as in the macro benches (fast mode from 1.5 V)
+.param fast = {vdd >= 1.5 ? 1 : 0}
+* the read starts once the precharge is off, and the sense-start tap fires as it ends
+.param read_start = {fast ? 300p : 1.2n}
+.param read_width = {fast ? 600p : 1.5n}
+.param tap_at = {read_start + read_width}
+.param window_limit = {tap_at + (fast ? 4n : 16n)}
+.csparam supply = {vdd}
+.csparam read_start = {read_start}
+.csparam window_limit = {window_limit}
 
 * supplies
 Vsupply VDD 0 {vdd}
 Vdrivers VDRV 0 {vdd}
 
-* precharge held off, sense enable edge
-Vpch_in PCH_IN 0 {vdd}
-Xpch_buf PCH_IN 0 0 VDRV VDRV PCH_B sky130_fd_sc_hd__buf_2
-Vse_in SE_IN 0 PWL(0 0 200p 0 250p {vdd})
-Xse_buf SE_IN 0 0 VDRV VDRV SE sky130_fd_sc_hd__buf_2
+* sense-enable network
+* SE is made as in the controller, so that its edge, its width and the load on it are the macro's.
+* The kept and3b_4 rises with the sense-start tap and falls with go, go falls through the done latch
+* once the read-end tap rises, and the taps are inv_1 stages of the controller's chain section for
+* the mode (FAST_SENSE_WIDTH and SLOW_SENSE_WIDTH in rtl/hl_ctrl.sv). The section starts one stage
+* ahead of its first tap so that the tap sees an inv_1 edge, and the other section stays at rest.
+* Inputs that hold still during a read (CE, WE and the write-end term) are tied to their levels.
+Vclk_in CLK_IN 0 PWL(0 0 20p 0 30p {vdd})
+Xclk_buf CLK_IN 0 0 VDRV VDRV CLK_BUF sky130_fd_sc_hd__buf_2
+Cclk_buf CLK_BUF 0 {1.5f + 12f*sw_fox_cap}
+Vfast_in FAST_IN 0 PWL(0 {vdd} {tap_at} {vdd} {tap_at+10p} {fast ? 0 : vdd})
+Xfast_buf FAST_IN 0 0 VDRV VDRV FAST11 sky130_fd_sc_hd__buf_2
+Vslow_in SLOW_IN 0 PWL(0 {vdd} {tap_at} {vdd} {tap_at+10p} {fast ? vdd : 0})
+Xslow_buf SLOW_IN 0 0 VDRV VDRV SLOW9 sky130_fd_sc_hd__buf_2
 
-* bitlines
-Xprecharge BL BLB PCH_B VDD hl_precharge
-Cbl BL 0 25f
-Cblb BLB 0 25f
-.ic v(BL)={vdd-common+split/2000} v(BLB)={vdd-common-split/2000}
+* fast section, taps 12 and 18
+Xfast11 FAST11 0 0 VDD VDD FAST12 sky130_fd_sc_hd__inv_1
+Xfast12 FAST12 0 0 VDD VDD FAST13 sky130_fd_sc_hd__inv_1
+Xfast13 FAST13 0 0 VDD VDD FAST14 sky130_fd_sc_hd__inv_1
+Xfast14 FAST14 0 0 VDD VDD FAST15 sky130_fd_sc_hd__inv_1
+Xfast15 FAST15 0 0 VDD VDD FAST16 sky130_fd_sc_hd__inv_1
+Xfast16 FAST16 0 0 VDD VDD FAST17 sky130_fd_sc_hd__inv_1
+Xfast17 FAST17 0 0 VDD VDD FAST18 sky130_fd_sc_hd__inv_1
+Xfast18 FAST18 0 0 VDD VDD FAST19 sky130_fd_sc_hd__inv_1
+Cfast12 FAST12 0 2.9f
+Cfast13 FAST13 0 2.2f
+Cfast14 FAST14 0 2.2f
+Cfast15 FAST15 0 2.2f
+Cfast16 FAST16 0 2.2f
+Cfast17 FAST17 0 2.2f
+Cfast18 FAST18 0 3.6f
+Cfast19 FAST19 0 2.2f
 
-* amplifier and output latches
+* low-power section, taps 10 and 18
+Xslow9 SLOW9 0 0 VDD VDD SLOW10 sky130_fd_sc_hd__inv_1
+Xslow10 SLOW10 0 0 VDD VDD SLOW11 sky130_fd_sc_hd__inv_1
+Xslow11 SLOW11 0 0 VDD VDD SLOW12 sky130_fd_sc_hd__inv_1
+Xslow12 SLOW12 0 0 VDD VDD SLOW13 sky130_fd_sc_hd__inv_1
+Xslow13 SLOW13 0 0 VDD VDD SLOW14 sky130_fd_sc_hd__inv_1
+Xslow14 SLOW14 0 0 VDD VDD SLOW15 sky130_fd_sc_hd__inv_1
+Xslow15 SLOW15 0 0 VDD VDD SLOW16 sky130_fd_sc_hd__inv_1
+Xslow16 SLOW16 0 0 VDD VDD SLOW17 sky130_fd_sc_hd__inv_1
+Xslow17 SLOW17 0 0 VDD VDD SLOW18 sky130_fd_sc_hd__inv_1
+Xslow18 SLOW18 0 0 VDD VDD SLOW19 sky130_fd_sc_hd__inv_1
+Cslow10 SLOW10 0 2.9f
+Cslow11 SLOW11 0 2.2f
+Cslow12 SLOW12 0 2.2f
+Cslow13 SLOW13 0 2.2f
+Cslow14 SLOW14 0 2.2f
+Cslow15 SLOW15 0 2.2f
+Cslow16 SLOW16 0 2.9f
+Cslow17 SLOW17 0 2.2f
+Cslow18 SLOW18 0 2.9f
+Cslow19 SLOW19 0 2.2f
+
+* sense start, read end, done and go
+Xsense_start FAST12 SLOW10 0 0 VDD VDD SENSE_START sky130_fd_sc_hd__or2_2
+Xread_end FAST18 SLOW18 0 0 VDD VDD READ_END_B sky130_fd_sc_hd__nor2_1
+
+Xsequence_end 0 READ_END_B VDD 0 0 VDD VDD SEQUENCE_END sky130_fd_sc_hd__o21ai_0
+Xdone VDD SEQUENCE_END CLK_BUF 0 0 VDD VDD DONE sky130_fd_sc_hd__dlrtp_1
+Xgo DONE VDD CLK_BUF 0 0 VDD VDD GO sky130_fd_sc_hd__and3b_4
+Csense_start SENSE_START 0 2.2f
+Cread_end READ_END_B 0 2.2f
+Csequence_end SEQUENCE_END 0 2.2f
+Cdone DONE 0 2.2f
+* go also drives pch_b_driver, wlen_r_driver, wlen_w_driver, wden_driver and the two chain inputs,
+* 17.3 fF of input capacitance in the kit's Liberty at tt, beside its own 6.4 fF of wire
+Cgo GO 0 23.7f
+
+* sense enable, with the controller's wire and the macro's line across 16 columns
+Xse_driver 0 GO SENSE_START 0 0 VDD VDD SE sky130_fd_sc_hd__and3b_4
+Cse SE 0 {1.5f + 12f*sw_fox_cap}
+
+* column under test
+* The bitline load is the column's precharge and idle write driver, the array's estimated wire, two
+* real cells that make the read, and 0.7 fF for each of the other 14 cells (a discharge of 16 cells
+* with their word lines low, tt, 1.2 to 1.98 V, gave 10.7 to 11.9 fF). The precharge is released by
+* the clock driver, as go releases it in the macro, and is not restored at the end of the window.
+Xprecharge BL BLB CLK_BUF VDD hl_precharge
+Xwrite 0 0 BL BLB VDD 0 hl_write_driver
+Cbl_wire BL 0 {7.7f*sw_fox_cap}
+Cblb_wire BLB 0 {7.7f*sw_fox_cap}
+Cbl_cells BL 0 9.8f
+Cblb_cells BLB 0 9.8f
+
+* read
+* The split comes from a read through a real cell: one cell holding a 1 discharges BLB and one holding
+* a 0 discharges BL while their shared row ground is pulled low for a fixed time. The search sets the
+* read current by the supply of the reading cell, the gate drive of its read buffer, which moves the
+* split smoothly from zero, and the split is measured where SE rises, as the macro's read measures it.
+Vcell_one CELL_ONE 0 0
+Vcell_zero CELL_ZERO 0 0
+Xread_one BL BLB 0 RWLB CELL_ONE 0 hl_bitcell
+Xread_zero BL BLB 0 RWLB CELL_ZERO 0 hl_bitcell
+.ic v(xread_one.qb)=0 v(xread_zero.q)=0
+Vread_in READ_IN 0 PWL(0 {vdd} {read_start} {vdd} {read_start+10p} 0 {read_start+read_width} 0 {read_start+read_width+10p} {vdd})
+Xread_driver READ_IN 0 0 VDRV VDRV RWLB sky130_fd_sc_hd__buf_2
+
+* amplifier under test and its output latch
 Xsense BL BLB SE SAO SAOB VDD 0 hl_sense_amp
 Xlatch SAO SAOB Q VDD 0 hl_dout_latch
-Xq_load Q 0 0 VDD VDD Q_BUF sky130_fd_sc_hd__buf_2
+Xq_load Q 0 0 VDRV VDRV Q_BUF sky130_fd_sc_hd__buf_2
 Cq Q 0 10f
+.ic v(xlatch.qi)=0 v(xlatch.qbi)={vdd}
+
+* the other 15 amplifiers on SE
+* SE reaches each amplifier only through its local enable stage, so the loads are those stages, each
+* with the gates of its own precharge, equalisers and tail as capacitance. Whole amplifiers cost about
+* 0.6 s of setup each for no change on SE.
+Xload1 SE LOAD_RELEASE1 LOAD_TAIL1 VDD 0 hl_sense_enable
+Xload2 SE LOAD_RELEASE2 LOAD_TAIL2 VDD 0 hl_sense_enable
+Xload3 SE LOAD_RELEASE3 LOAD_TAIL3 VDD 0 hl_sense_enable
+Xload4 SE LOAD_RELEASE4 LOAD_TAIL4 VDD 0 hl_sense_enable
+Xload5 SE LOAD_RELEASE5 LOAD_TAIL5 VDD 0 hl_sense_enable
+Xload6 SE LOAD_RELEASE6 LOAD_TAIL6 VDD 0 hl_sense_enable
+Xload7 SE LOAD_RELEASE7 LOAD_TAIL7 VDD 0 hl_sense_enable
+Xload8 SE LOAD_RELEASE8 LOAD_TAIL8 VDD 0 hl_sense_enable
+Xload9 SE LOAD_RELEASE9 LOAD_TAIL9 VDD 0 hl_sense_enable
+Xload10 SE LOAD_RELEASE10 LOAD_TAIL10 VDD 0 hl_sense_enable
+Xload11 SE LOAD_RELEASE11 LOAD_TAIL11 VDD 0 hl_sense_enable
+Xload12 SE LOAD_RELEASE12 LOAD_TAIL12 VDD 0 hl_sense_enable
+Xload13 SE LOAD_RELEASE13 LOAD_TAIL13 VDD 0 hl_sense_enable
+Xload14 SE LOAD_RELEASE14 LOAD_TAIL14 VDD 0 hl_sense_enable
+Xload15 SE LOAD_RELEASE15 LOAD_TAIL15 VDD 0 hl_sense_enable
+Cload_release1 LOAD_RELEASE1 0 10f
+Cload_release2 LOAD_RELEASE2 0 10f
+Cload_release3 LOAD_RELEASE3 0 10f
+Cload_release4 LOAD_RELEASE4 0 10f
+Cload_release5 LOAD_RELEASE5 0 10f
+Cload_release6 LOAD_RELEASE6 0 10f
+Cload_release7 LOAD_RELEASE7 0 10f
+Cload_release8 LOAD_RELEASE8 0 10f
+Cload_release9 LOAD_RELEASE9 0 10f
+Cload_release10 LOAD_RELEASE10 0 10f
+Cload_release11 LOAD_RELEASE11 0 10f
+Cload_release12 LOAD_RELEASE12 0 10f
+Cload_release13 LOAD_RELEASE13 0 10f
+Cload_release14 LOAD_RELEASE14 0 10f
+Cload_release15 LOAD_RELEASE15 0 10f
+Cload_tail1 LOAD_TAIL1 0 1.3f
+Cload_tail2 LOAD_TAIL2 0 1.3f
+Cload_tail3 LOAD_TAIL3 0 1.3f
+Cload_tail4 LOAD_TAIL4 0 1.3f
+Cload_tail5 LOAD_TAIL5 0 1.3f
+Cload_tail6 LOAD_TAIL6 0 1.3f
+Cload_tail7 LOAD_TAIL7 0 1.3f
+Cload_tail8 LOAD_TAIL8 0 1.3f
+Cload_tail9 LOAD_TAIL9 0 1.3f
+Cload_tail10 LOAD_TAIL10 0 1.3f
+Cload_tail11 LOAD_TAIL11 0 1.3f
+Cload_tail12 LOAD_TAIL12 0 1.3f
+Cload_tail13 LOAD_TAIL13 0 1.3f
+Cload_tail14 LOAD_TAIL14 0 1.3f
+Cload_tail15 LOAD_TAIL15 0 1.3f
 
 .control
 set num_threads=1
-save v(sao) v(saob)
-set low = -64
-set high = 64
+save v(se) v(sao) v(saob) v(bl) v(blb) v(clk_buf)
+
+* search state, made before the first run so that it outlives each run's plot
+let steps = 8
 let step = 0
-while step < 9
-  let middle = ($low + $high) / 2
-  alterparam split = $&middle
-  reset
-  tran 5p 3n
-  let last = length(v(saob)) - 1
-  * saob low means bl won, so the flip point lies below
-  if v(saob)[last] < v(sao)[last]
-    set high = $&middle
+let low = -1
+let high = 1
+let low_split = 0
+let high_split = 0
+let middle = 0
+let drive = 0
+let failed = 0
+let unclear = 0
+let unclear_low = 0
+let unclear_high = 0
+let half = supply/2
+let settled = supply/20
+let last = 0
+let sao_off = 0
+let saob_off = 0
+* mV from the offset within which a split may be left undecided at the end of the window
+let dead_band = 2
+
+* bisection on the read drive, from a full read of BL (-1) to a full read of BLB (1)
+* Each end keeps the split that its read gave. The decision is the order of the outputs where SE
+* falls back through half the supply, the end of the macro's window. A run stops earlier once one
+* output is down at a twentieth of the supply and the other above three quarters, because the latch
+* then holds that state to the end of the window.
+while step < steps
+  let middle = (low + high)/2
+  let drive = supply*sqrt(abs(middle))
+  if middle > 0
+    alter vcell_one dc = $&drive
+    alter vcell_zero dc = 0
   else
-    set low = $&middle
+    alter vcell_zero dc = $&drive
+    alter vcell_one dc = 0
+  end
+  delete all
+  stop when v(se) > $&half
+  tran 10p $&window_limit 0 50p
+  delete all
+  stop when v(sao) < $&settled
+  stop when v(saob) < $&settled
+  stop when v(se) < $&half
+  resume
+  let last = length(v(se)) - 1
+  let sao_off = v(sao)[last]
+  let saob_off = v(saob)[last]
+  if v(se)[last] > half & max(sao_off, saob_off) < 3*supply/4
+    delete all
+    stop when v(se) < $&half
+    resume
+    let last = length(v(se)) - 1
+  end
+  if v(se)[last] < half
+    meas tran se_off when v(se)=$&half fall=1
+    meas tran sao_off find v(sao) at=$&se_off
+    meas tran saob_off find v(saob) at=$&se_off
+  end
+  meas tran pch_off when v(clk_buf)=$&half rise=1
+  meas tran se_on when v(se)=$&half rise=1
+  meas tran bl_on find v(bl) at=$&se_on
+  meas tran blb_on find v(blb) at=$&se_on
+  let split = (bl_on - blb_on)*1000
+  echo "step $&step: drive $&middle, split $&split mV, sao $&sao_off V, saob $&saob_off V"
+  if pch_off > read_start
+    echo "sa_offset: the precharge is still on when the read starts"
+    let failed = 1
+    break
+  end
+  if min(sao_off, saob_off) > supply/4 | abs(sao_off - saob_off) < supply/4
+    if unclear = 0 | split < unclear_low
+      let unclear_low = split
+    end
+    if unclear = 0 | split > unclear_high
+      let unclear_high = split
+    end
+    let unclear = 1
+  end
+  if saob_off < sao_off
+    let high = middle
+    let high_split = split
+  else
+    let low = middle
+    let low_split = split
   end
   let step = step + 1
 end
-let offset = ($low + $high) / 2
-echo "offset_mv = $&offset"
+let offset_mv = (low_split + high_split)/2
+
+* a sample that clipped, or left a split undecided away from its offset, prints no offset
+if failed = 0 & (low = -1 | high = 1)
+  echo "sa_offset: the offset lies beyond the largest read of the search"
+  let failed = 1
+end
+if failed = 0 & unclear & (abs(unclear_low - offset_mv) > dead_band | abs(unclear_high - offset_mv) > dead_band)
+  echo "sa_offset: no clear decision at the end of the window for a split $&unclear_low to $&unclear_high mV, offset $&offset_mv mV"
+  let failed = 1
+end
+if failed = 0
+  echo "offset_mv = $&offset_mv"
+end
 .endc
 
 .end

@@ -1,12 +1,7 @@
 .subckt hl_sense_amp BL BLB SE SAO SAOB VDD VSS
 
-* tail enable
-* the tail fires two inverters after se, so that the precharge is off before the pair draws current and its mismatch stays out of the offset
-* minimum inverters, the second doubled for the tail gate
-Xenable_bar_n SE_BAR SE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xenable_bar_p SE_BAR SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xenable_n SE_TAIL SE_BAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xenable_p SE_TAIL SE_BAR VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* local sense enable
+Xenable SE RELEASE SE_TAIL VDD VSS hl_sense_enable
 
 * tail
 * narrow tail keeps the pair near weak inversion for gain ahead of the latch, at the cost of resolve time
@@ -18,22 +13,54 @@ Xin_bl XB BL TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 
 Xin_blb X BLB TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cross-coupled pair
-* nmos at 1 um2, seen through the pair's gain
-Xlatch_nb SAOB SAO XB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xlatch_n SAO SAOB X VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* long pmos keeps its transconductance, and so its share of the offset, small
-Xlatch_pb SAOB SAO VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xlatch_p SAO SAOB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlatch_nb DECIDE_B DECIDE XB VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.75 um2, its offset divided by the pair's gain
+Xlatch_n DECIDE DECIDE_B X VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.75 um2, its offset divided by the pair's gain
+Xlatch_pb DECIDE_B DECIDE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 um2, only conducts once a side has fallen
+Xlatch_p DECIDE DECIDE_B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 um2, only conducts once a side has fallen
+
+* output buffers
+* The output latch loads SAO and SAOB unequally, by its held state, which gave 17.5 mV of offset at ff_hot,
+* 1.98 V. Two inverters a side keep that load off the deciding nodes. The first trips low, so that the
+* dip of the losing side does not pass.
+Xbuffer_n DRIVE DECIDE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, for a low trip point
+Xbuffer_p DRIVE DECIDE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l 0.25 because it is off in hold
+Xbuffer_nb DRIVE_B DECIDE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, for a low trip point
+Xbuffer_pb DRIVE_B DECIDE_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l 0.25 because it is off in hold
+Xout_n SAO DRIVE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ output latch input and wire
+Xout_p SAO DRIVE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ on in hold
+Xout_nb SAOB DRIVE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ output latch input and wire
+Xout_pb SAOB DRIVE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ on in hold
 
 * precharge
-* small, so that se sees little load and the outputs little coupling
-Xpre_saob SAOB SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xpre_sao SAO SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xpre_xb XB SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xpre_x X SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* small, so that RELEASE sees little load and the deciding nodes little coupling
+Xpre_decide_b DECIDE_B RELEASE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xpre_decide DECIDE RELEASE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xpre_xb XB RELEASE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xpre_x X RELEASE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * equalisers
 * low-vt so that they open last, after the precharge devices, and the two sides float from one level
-Xequal_out SAO SE SAOB VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xequal_mid X SE XB VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xequal_out DECIDE RELEASE DECIDE_B VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xequal_mid X RELEASE XB VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends
+
+.subckt hl_sense_enable SE RELEASE SE_TAIL VDD VSS
+
+* SE from the controller is slow across 16 columns, so it only drives one small inverter here. The
+* precharge and equalisers get a sharp edge of their own, and the tail turns on two stages after that
+* edge, so they are off before the pair draws current at any SE slope.
+
+* se inverted
+Xlocal_bar_n SE_BAR SE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, the only load on SE
+Xlocal_bar_p SE_BAR SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ on in hold
+
+* precharge release
+Xrelease_n RELEASE SE_BAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ turns the precharge back on at the end of the window
+Xrelease_p RELEASE SE_BAR VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 30 ps edge into six gates, l 0.25 because it is off in hold
+
+* tail enable
+Xtail_bar_n TAIL_BAR RELEASE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak against the pmos, so it trips only once RELEASE is near the supply
+Xtail_bar_p TAIL_BAR RELEASE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on in hold
+Xenable_n SE_TAIL TAIL_BAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum for the tail gate
+Xenable_p SE_TAIL TAIL_BAR VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ l 0.25 because it is off in hold
 .ends

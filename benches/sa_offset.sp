@@ -91,9 +91,9 @@ Cdone DONE 0 2.2f
 * 17.3 fF of input capacitance in the kit's Liberty at tt, beside its own 6.4 fF of wire
 Cgo GO 0 23.7f
 
-* sense enable, with the controller's wire and the macro's line across 16 columns
+* sense enable, with the controller's wire and the macro's line across the decoder and 16 columns
 Xse_driver 0 GO SENSE_START 0 0 VDD VDD SE sky130_fd_sc_hd__and3b_4
-Cse SE 0 {1.5f + 12f*sw_fox_cap}
+Cse SE 0 {(1.5f + 0.16f*(20 + 16*6.82))*sw_fox_cap}
 
 * column under test
 * The bitline load is the column's precharge and idle write driver, the array's estimated wire, two
@@ -179,10 +179,10 @@ Cload_tail15 LOAD_TAIL15 0 1.3f
 
 .control
 set num_threads=1
-save v(se) v(sao) v(saob) v(bl) v(blb) v(clk_buf)
+save v(se) v(sao) v(saob) v(xsense.decide) v(xsense.decide_b) v(bl) v(blb) v(clk_buf)
 
 * search state, made before the first run so that it outlives each run's plot
-let steps = 8
+let steps = 10
 let step = 0
 let low = -1
 let high = 1
@@ -199,14 +199,17 @@ let settled = supply/20
 let last = 0
 let sao_off = 0
 let saob_off = 0
+let decide_off = 0
+let decide_b_off = 0
 * mV from the offset within which a split may be left undecided at the end of the window
-let dead_band = 2
+let dead_band = 5
 
 * bisection on the read drive, from a full read of BL (-1) to a full read of BLB (1)
-* Each end keeps the split that its read gave. The decision is the order of the outputs where SE
-* falls back through half the supply, the end of the macro's window. A run stops earlier once one
-* output is down at a twentieth of the supply and the other above three quarters, because the latch
-* then holds that state to the end of the window.
+* Each end keeps the split that its read gave. The outputs are read where SE falls back through half
+* the supply, the end of the macro's window, or earlier once one output is down at a twentieth of the
+* supply and the other above three quarters, because the latch then holds that state. The side is
+* taken from the amplifier's own deciding nodes, which still lean the right way when a split close
+* to the offset has not yet moved an output.
 while step < steps
   let middle = (low + high)/2
   let drive = supply*sqrt(abs(middle))
@@ -228,6 +231,8 @@ while step < steps
   let last = length(v(se)) - 1
   let sao_off = v(sao)[last]
   let saob_off = v(saob)[last]
+  let decide_off = v(xsense.decide)[last]
+  let decide_b_off = v(xsense.decide_b)[last]
   if v(se)[last] > half & max(sao_off, saob_off) < 3*supply/4
     delete all
     stop when v(se) < $&half
@@ -238,6 +243,8 @@ while step < steps
     meas tran se_off when v(se)=$&half fall=1
     meas tran sao_off find v(sao) at=$&se_off
     meas tran saob_off find v(saob) at=$&se_off
+    meas tran decide_off find v(xsense.decide) at=$&se_off
+    meas tran decide_b_off find v(xsense.decide_b) at=$&se_off
   end
   meas tran pch_off when v(clk_buf)=$&half rise=1
   meas tran se_on when v(se)=$&half rise=1
@@ -259,7 +266,7 @@ while step < steps
     end
     let unclear = 1
   end
-  if saob_off < sao_off
+  if decide_b_off < decide_off
     let high = middle
     let high_split = split
   else

@@ -9,7 +9,7 @@ sa_offset: sense amplifier offset through the macro's sense-enable network
 * mode follows the supply as in the macro benches (fast mode from 1.5 V)
 .param fast = {vdd >= 1.5 ? 1 : 0}
 * the read starts once the precharge is off, and the sense-start tap fires as it ends
-.param read_start = {fast ? 300p : 1.2n}
+.param read_start = {fast ? 800p : 2.5n}
 .param read_width = {fast ? 600p : 1.5n}
 .param tap_at = {read_start + read_width}
 .param window_limit = {tap_at + (fast ? 4n : 16n)}

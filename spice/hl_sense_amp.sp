@@ -13,8 +13,8 @@ Xin_bl XB BL TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 
 Xin_blb X BLB TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cross-coupled pair
-Xlatch_nb DECIDE_B DECIDE XB VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.75 um2, its offset divided by the pair's gain
-Xlatch_n DECIDE DECIDE_B X VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.75 um2, its offset divided by the pair's gain
+Xlatch_nb DECIDE_B DECIDE XB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 um2, its offset divided by the pair's gain
+Xlatch_n DECIDE DECIDE_B X VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 um2, its offset divided by the pair's gain
 Xlatch_pb DECIDE_B DECIDE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 um2, only conducts once a side has fallen
 Xlatch_p DECIDE DECIDE_B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 um2, only conducts once a side has fallen
 
@@ -22,14 +22,14 @@ Xlatch_p DECIDE DECIDE_B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.
 * The output latch loads SAO and SAOB unequally, by its held state, which gave 17.5 mV of offset at ff_hot,
 * 1.98 V. Two inverters a side keep that load off the deciding nodes. The first trips low, so that the
 * dip of the losing side does not pass.
-Xbuffer_n DRIVE DECIDE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, for a low trip point
-Xbuffer_p DRIVE DECIDE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l 0.25 because it is off in hold
-Xbuffer_nb DRIVE_B DECIDE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, for a low trip point
-Xbuffer_pb DRIVE_B DECIDE_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l 0.25 because it is off in hold
+Xbuffer_n DRIVE DECIDE VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ strong against the pmos for the low trip
+Xbuffer_p DRIVE DECIDE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, l 0.25 because it is off in hold
+Xbuffer_nb DRIVE_B DECIDE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ strong against the pmos for the low trip
+Xbuffer_pb DRIVE_B DECIDE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, l 0.25 because it is off in hold
 Xout_n SAO DRIVE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ output latch input and wire
-Xout_p SAO DRIVE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ on in hold
+Xout_p SAO DRIVE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, only restores the precharged level
 Xout_nb SAOB DRIVE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ output latch input and wire
-Xout_pb SAOB DRIVE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ on in hold
+Xout_pb SAOB DRIVE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, only restores the precharged level
 
 * precharge
 * small, so that RELEASE sees little load and the deciding nodes little coupling
@@ -56,7 +56,7 @@ Xlocal_bar_p SE_BAR SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as
 
 * precharge release
 Xrelease_n RELEASE SE_BAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ turns the precharge back on at the end of the window
-Xrelease_p RELEASE SE_BAR VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 30 ps edge into six gates, l 0.25 because it is off in hold
+Xrelease_p RELEASE SE_BAR VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ six small gates, l 0.25 because it is off in hold
 
 * tail enable
 Xtail_bar_n TAIL_BAR RELEASE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak against the pmos, so it trips only once RELEASE is near the supply

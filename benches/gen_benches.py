@@ -158,6 +158,11 @@ def preload(program):
     return lines
 
 
+# A failed meas keeps the value that its vector held before, so every measured vector starts at this
+# value and a figure is printed only if none of its measurements kept it.
+UNSET = "-1e30"
+
+
 class Control:
     """The .control lines that measure a program's run."""
 
@@ -168,8 +173,18 @@ class Control:
     def let(self, name, expression):
         self.lines.append(f"let {name} = {expression}")
 
+    def begin(self):
+        self.let("missing", "0")
+
     def meas(self, name, what):
+        self.let(name, UNSET)
         self.lines.append(f"meas tran {name} {what}")
+        self.let("missing", f"missing + ({name} eq {UNSET})")
+
+    def report(self, figure, expression):
+        self.let(figure, expression)
+        self.lines += ["if missing eq 0", f'echo "{figure} = ${"&"}{figure}"', "else",
+                       f'echo "{figure} not measured: $&missing measurements failed"', "end"]
 
     def time(self, name, cycle, fraction):
         self.let(name, at(cycle, fraction))
@@ -194,7 +209,8 @@ class Control:
     def errors(self):
         """Counts every expected bit that is not on Q just before the edge after its read."""
         cycles, expected = self.program.cycles, contents(self.program)
-        self.let("errors", "0")
+        self.begin()
+        self.let("wrong", "0")
         for index, word in enumerate(expected):
             if word is None:
                 continue
@@ -203,25 +219,41 @@ class Control:
             self.let("half", self.half(following))
             for bit, one in enumerate(bits(word)):
                 self.meas(f"q{index}_{bit}", f"find v(q{bit}) at=$&tsample")
-                self.let("errors", f"errors + (q{index}_{bit} {'lt' if one else 'gt'} half)")
-        self.lines.append('echo "errors = $&errors"')
+                self.let("wrong", f"wrong + (q{index}_{bit} {'lt' if one else 'gt'} half)")
+        self.report("errors", "wrong")
 
     def access(self, index):
-        """CLK at 50 % to the last Q bit at 50 %, over the bits this read toggles."""
+        """CLK at 50 % to the last Q bit at 50 %, over the bits this read toggles.
+
+        Each bit's time is its last crossing before Q is sampled, so that a Q which crosses and
+        comes back counts from its final crossing.
+        """
         expected = contents(self.program)
         before = next(word for word in reversed(expected[:index]) if word is not None)
+        self.begin()
         self.clock_edge(index)
+        self.time("tsample", self.program.cycles[index + 1], SAMPLE_AT)
         self.let("access", "0")
         for bit, (old, new) in enumerate(zip(bits(before), bits(expected[index]))):
             if old != new:
-                self.meas(f"tq{bit}", f"when v(q{bit})=$&half cross=1 td=$&tclk{index}")
+                self.meas(f"tq{bit}", f"when v(q{bit})=$&half cross=LAST from=$&tclk{index} to=$&tsample")
                 self.keep_max("access", f"tq{bit} - tclk{index}")
-        self.let("access_ns", "access*1e9")
-        self.lines.append('echo "access_ns = $&access_ns"')
+        self.report("access_ns", "access*1e9")
+
+    def access_end(self, index):
+        """CLK at 50 % to the later of SE back low and PCH_B back low, where the controller's go falls."""
+        self.begin()
+        self.clock_edge(index)
+        self.meas("tse_end", f"when v(xdut.se)=$&half fall=1 from=$&tclk{index}")
+        self.meas("tpch_end", f"when v(xdut.pch_b)=$&half fall=1 from=$&tclk{index}")
+        self.let("ended", f"tse_end - tclk{index}")
+        self.keep_max("ended", f"tpch_end - tclk{index}")
+        self.report("access_end_ns", "ended*1e9")
 
     def split(self, index):
         """Smallest correct-sign bitline split, and the largest swing, at SE 50 %."""
         cycle, word = self.program.cycles[index], contents(self.program)[index]
+        self.begin()
         self.time("tfrom", cycle, EDGE_AT)
         self.let("half", self.half(cycle))
         self.meas("tse", "when v(xdut.se)=$&half rise=1 td=$&tfrom")
@@ -232,22 +264,33 @@ class Control:
             self.meas(f"blb{bit}", f"find v(xdut.blb{bit}) at=$&tse")
             self.keep_min("split", f"bl{bit} - blb{bit}" if one else f"blb{bit} - bl{bit}")
             self.keep_max("swing", f"{cycle.level} - {'blb' if one else 'bl'}{bit}")
-        self.let("split_mv", "split*1e3")
-        self.let("swing_mv", "swing*1e3")
-        self.lines += ['echo "split_mv = $&split_mv"', 'echo "swing_mv = $&swing_mv"']
+        self.report("split_mv", "split*1e3")
+        self.report("swing_mv", "swing*1e3")
+
+    def window(self, index):
+        """One whole cycle that holds the access's own input change: from it to the next one."""
+        cycle = self.program.cycles[index]
+        self.time("tfrom", cycle, INPUT_AT)
+        self.time("tto", cycle, 1 + INPUT_AT)
 
     def energy(self, index, figure):
-        """Macro supply energy over one whole cycle, from its rising edge to the next."""
-        cycle = self.program.cycles[index]
-        self.time("tfrom", cycle, EDGE_AT)
-        self.time("tto", cycle, 1 + EDGE_AT)
+        """Macro supply energy over the access's whole cycle."""
+        self.begin()
+        self.window(index)
         self.meas(f"charge{index}", "integ i(vdd) from=$&tfrom to=$&tto")
-        self.let(figure, f"-charge{index}*{cycle.level}*1e12")
-        self.lines.append(f'echo "{figure} = ${"&"}{figure}"')
+        self.report(figure, f"-charge{index}*{self.program.cycles[index].level}*1e12")
+
+    def peak_current(self, index, figure):
+        """Largest macro supply current in the access's whole cycle."""
+        self.begin()
+        self.window(index)
+        self.meas(f"ipeak{index}", "min i(vdd) from=$&tfrom to=$&tto")
+        self.report(figure, f"-ipeak{index}*1e3")
 
     def write_time(self, index):
         """CLK at 50 % to the last written cell whose nodes have reached 10 % and 90 %."""
         cycle = self.program.cycles[index]
+        self.begin()
         self.clock_edge(index)
         self.let("low", f"0.1*{cycle.level}")
         self.let("high", f"0.9*{cycle.level}")
@@ -259,34 +302,36 @@ class Control:
             self.meas(f"tfall{column}", f"when v({falling})=$&low fall=1 td=$&tclk{index}")
             self.keep_max("written", f"trise{column} - tclk{index}")
             self.keep_max("written", f"tfall{column} - tclk{index}")
-        self.let("write_ns", "written*1e9")
-        self.lines.append('echo "write_ns = $&write_ns"')
+        self.report("write_ns", "written*1e9")
 
     def fight(self, indices):
-        """Worst distance of a driven bitline from its rail as the word line falls."""
+        """Worst distance of a driven bitline from its rail once the word line is down to 10 %.
+
+        Taken there, it also shows a bitline drive that lets go before the selected word line is low.
+        """
+        self.begin()
         self.let("fight", "0")
         for index in indices:
             cycle = self.program.cycles[index]
             self.time("tfrom", cycle, EDGE_AT)
-            self.let("half", self.half(cycle))
-            self.meas(f"twl{index}", f"when v(xdut.wl{cycle.row})=$&half fall=1 td=$&tfrom")
+            self.let("low", f"0.1*{cycle.level}")
+            self.meas(f"twl{index}", f"when v(xdut.wl{cycle.row})=$&low fall=1 td=$&tfrom")
             for bit, one in enumerate(bits(cycle.word)):
                 high, low = (f"bl{bit}", f"blb{bit}") if one else (f"blb{bit}", f"bl{bit}")
                 self.meas(f"h{index}_{bit}", f"find v(xdut.{high}) at=$&twl{index}")
                 self.meas(f"l{index}_{bit}", f"find v(xdut.{low}) at=$&twl{index}")
                 self.keep_max("fight", f"{cycle.level} - h{index}_{bit}")
                 self.keep_max("fight", f"l{index}_{bit}")
-        self.let("bl_fight_mv", "fight*1e3")
-        self.lines.append('echo "bl_fight_mv = $&bl_fight_mv"')
+        self.report("bl_fight_mv", "fight*1e3")
 
     def standby(self, index):
         """Supply current a bit with CLK held low, between a falling edge and the next rising one."""
         cycle = self.program.cycles[index]
+        self.begin()
         self.time("tfrom", cycle, 0.2)
         self.time("tto", cycle, 0.48)
         self.meas("idle", "avg i(vdd) from=$&tfrom to=$&tto")
-        self.let("standby_pa", f"-idle/{WIDTH * ROWS}*1e12")
-        self.lines.append('echo "standby_pa = $&standby_pa"')
+        self.report("standby_pa", f"-idle/{WIDTH * ROWS}*1e12")
 
 
 def saves(program, extra):
@@ -339,10 +384,11 @@ def read_bench():
     program.idle()
     control = Control(program)
     control.access(2)
+    control.access_end(2)
     control.split(2)
     control.energy(2, "read_pj")
     control.errors()
-    extra = ["v(xdut.se)"] + column_nodes("bl") + column_nodes("blb")
+    extra = ["v(xdut.se)", "v(xdut.pch_b)"] + column_nodes("bl") + column_nodes("blb")
     return program, control, extra
 
 
@@ -358,6 +404,7 @@ def write_bench():
     control.write_time(1)
     control.fight([1])
     control.energy(1, "write_pj")
+    control.peak_current(1, "peak_ma")
     extra = ["v(xdut.wl15)"] + column_nodes("bl") + column_nodes("blb") + cell_nodes(15)
     return program, control, extra
 

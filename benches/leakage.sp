@@ -12,7 +12,6 @@ xdrive_high high_src 0 0 vio vio high sky130_fd_sc_hd__buf_2
 * row drivers idle on address 5, precharge on, write drivers off
 xdecoder high low high low low low low wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15 vdd 0 hl_decoder
 xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15 vdd array_ground hl_array
-xwires bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15 0 hl_array_wires
 xprecharge0 bl0 blb0 low vdd hl_precharge
 xwrite0 low low bl0 blb0 vdd 0 hl_write_driver
 xprecharge1 bl1 blb1 low vdd hl_precharge
@@ -119,8 +118,12 @@ xwrite15 high low bl15 blb15 vdd 0 hl_write_driver
 set num_threads=1
 run
 * late window, after the preload has settled
+* a failed meas keeps its old value, so the figure is printed only if this one was overwritten
+let ground = -1e30
 meas tran ground avg i(varray) from=150n to=200n
-let per_bit_pa = ground/256*1e12
-echo "per_bit_pa = $&per_bit_pa"
+if ground ne -1e30
+  let per_bit_pa = ground/256*1e12
+  echo "per_bit_pa = $&per_bit_pa"
+end
 .endc
 .end

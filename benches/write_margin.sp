@@ -2,7 +2,6 @@ write margin: WL15 ramped slowly against the worst background
 
 .include ../spice/hl_bitcell.sp
 .include ../spice/hl_array.sp
-.include ../spice/hl_array_wires.sp
 .include ../spice/hl_write_driver.sp
 .include ../spice/hl_decoder.sp
 
@@ -37,7 +36,13 @@ Xbwlenr 0 0 0 vdrv vdrv wlen_r sky130_fd_sc_hd__buf_2
 Xbwloff 0 0 0 vdrv vdrv wloff sky130_fd_sc_hd__buf_2
 
 * word line of row 15, the swept stimulus
-Vwl wl15 0 pwl(0 0 5n 0 205n {vdd})
+* WL steps to half the supply in 5 ns and then ramps slowly to the supply. A cell that trips on the
+* step is read at the WL level where it flips, which lags and so gives less margin.
+.param ramp_start = 5n
+.param ramp_time = 100n
+.csparam ramp_start = {ramp_start}
+.csparam ramp_end = {ramp_start + 5n + ramp_time}
+Vwl wl15 0 pwl(0 0 {ramp_start} 0 {ramp_start + 5n} {vdd/2} {ramp_start + 5n + ramp_time} {vdd})
 
 * write drivers
 Xwd0 d0 wden bl0 blb0 vdd 0 hl_write_driver
@@ -63,110 +68,227 @@ Xdec a0 a1 a2 a3 wlen_w wlen_r wden
 + rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
 + vdd 0 hl_decoder
 
-* array and its wiring
+* array
 Xa bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wl15
 + rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
 + vdd 0 hl_array
-Xw bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
-+ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
-+ wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wl15
-+ rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
-+ 0 hl_array_wires
 
-* stored states: rows 0 to 14 hold 0xffff, row 15 holds the complement of 0x0001
+* stored states: rows 0 to 14 hold 0xffff, row 15 holds 0xfffe and is written with 0x0001
 * column 0 is written to the value that rows 0 to 14 hold, so all 15 of its unselected buffers
 * sink into its low bitline, while columns 1 to 15 differ and lift every RWLB
-.ic v(xa.xr0c0.q)={vdd} v(xa.xr0c0.qb)=0 v(xa.xr0c1.q)={vdd} v(xa.xr0c1.qb)=0 v(xa.xr0c2.q)={vdd} v(xa.xr0c2.qb)=0 v(xa.xr0c3.q)={vdd} v(xa.xr0c3.qb)=0 v(xa.xr0c4.q)={vdd} v(xa.xr0c4.qb)=0 v(xa.xr0c5.q)={vdd} v(xa.xr0c5.qb)=0 v(xa.xr0c6.q)={vdd} v(xa.xr0c6.qb)=0 v(xa.xr0c7.q)={vdd} v(xa.xr0c7.qb)=0
-.ic v(xa.xr0c8.q)={vdd} v(xa.xr0c8.qb)=0 v(xa.xr0c9.q)={vdd} v(xa.xr0c9.qb)=0 v(xa.xr0c10.q)={vdd} v(xa.xr0c10.qb)=0 v(xa.xr0c11.q)={vdd} v(xa.xr0c11.qb)=0 v(xa.xr0c12.q)={vdd} v(xa.xr0c12.qb)=0 v(xa.xr0c13.q)={vdd} v(xa.xr0c13.qb)=0 v(xa.xr0c14.q)={vdd} v(xa.xr0c14.qb)=0 v(xa.xr0c15.q)={vdd} v(xa.xr0c15.qb)=0
-.ic v(xa.xr1c0.q)={vdd} v(xa.xr1c0.qb)=0 v(xa.xr1c1.q)={vdd} v(xa.xr1c1.qb)=0 v(xa.xr1c2.q)={vdd} v(xa.xr1c2.qb)=0 v(xa.xr1c3.q)={vdd} v(xa.xr1c3.qb)=0 v(xa.xr1c4.q)={vdd} v(xa.xr1c4.qb)=0 v(xa.xr1c5.q)={vdd} v(xa.xr1c5.qb)=0 v(xa.xr1c6.q)={vdd} v(xa.xr1c6.qb)=0 v(xa.xr1c7.q)={vdd} v(xa.xr1c7.qb)=0
-.ic v(xa.xr1c8.q)={vdd} v(xa.xr1c8.qb)=0 v(xa.xr1c9.q)={vdd} v(xa.xr1c9.qb)=0 v(xa.xr1c10.q)={vdd} v(xa.xr1c10.qb)=0 v(xa.xr1c11.q)={vdd} v(xa.xr1c11.qb)=0 v(xa.xr1c12.q)={vdd} v(xa.xr1c12.qb)=0 v(xa.xr1c13.q)={vdd} v(xa.xr1c13.qb)=0 v(xa.xr1c14.q)={vdd} v(xa.xr1c14.qb)=0 v(xa.xr1c15.q)={vdd} v(xa.xr1c15.qb)=0
-.ic v(xa.xr2c0.q)={vdd} v(xa.xr2c0.qb)=0 v(xa.xr2c1.q)={vdd} v(xa.xr2c1.qb)=0 v(xa.xr2c2.q)={vdd} v(xa.xr2c2.qb)=0 v(xa.xr2c3.q)={vdd} v(xa.xr2c3.qb)=0 v(xa.xr2c4.q)={vdd} v(xa.xr2c4.qb)=0 v(xa.xr2c5.q)={vdd} v(xa.xr2c5.qb)=0 v(xa.xr2c6.q)={vdd} v(xa.xr2c6.qb)=0 v(xa.xr2c7.q)={vdd} v(xa.xr2c7.qb)=0
-.ic v(xa.xr2c8.q)={vdd} v(xa.xr2c8.qb)=0 v(xa.xr2c9.q)={vdd} v(xa.xr2c9.qb)=0 v(xa.xr2c10.q)={vdd} v(xa.xr2c10.qb)=0 v(xa.xr2c11.q)={vdd} v(xa.xr2c11.qb)=0 v(xa.xr2c12.q)={vdd} v(xa.xr2c12.qb)=0 v(xa.xr2c13.q)={vdd} v(xa.xr2c13.qb)=0 v(xa.xr2c14.q)={vdd} v(xa.xr2c14.qb)=0 v(xa.xr2c15.q)={vdd} v(xa.xr2c15.qb)=0
-.ic v(xa.xr3c0.q)={vdd} v(xa.xr3c0.qb)=0 v(xa.xr3c1.q)={vdd} v(xa.xr3c1.qb)=0 v(xa.xr3c2.q)={vdd} v(xa.xr3c2.qb)=0 v(xa.xr3c3.q)={vdd} v(xa.xr3c3.qb)=0 v(xa.xr3c4.q)={vdd} v(xa.xr3c4.qb)=0 v(xa.xr3c5.q)={vdd} v(xa.xr3c5.qb)=0 v(xa.xr3c6.q)={vdd} v(xa.xr3c6.qb)=0 v(xa.xr3c7.q)={vdd} v(xa.xr3c7.qb)=0
-.ic v(xa.xr3c8.q)={vdd} v(xa.xr3c8.qb)=0 v(xa.xr3c9.q)={vdd} v(xa.xr3c9.qb)=0 v(xa.xr3c10.q)={vdd} v(xa.xr3c10.qb)=0 v(xa.xr3c11.q)={vdd} v(xa.xr3c11.qb)=0 v(xa.xr3c12.q)={vdd} v(xa.xr3c12.qb)=0 v(xa.xr3c13.q)={vdd} v(xa.xr3c13.qb)=0 v(xa.xr3c14.q)={vdd} v(xa.xr3c14.qb)=0 v(xa.xr3c15.q)={vdd} v(xa.xr3c15.qb)=0
-.ic v(xa.xr4c0.q)={vdd} v(xa.xr4c0.qb)=0 v(xa.xr4c1.q)={vdd} v(xa.xr4c1.qb)=0 v(xa.xr4c2.q)={vdd} v(xa.xr4c2.qb)=0 v(xa.xr4c3.q)={vdd} v(xa.xr4c3.qb)=0 v(xa.xr4c4.q)={vdd} v(xa.xr4c4.qb)=0 v(xa.xr4c5.q)={vdd} v(xa.xr4c5.qb)=0 v(xa.xr4c6.q)={vdd} v(xa.xr4c6.qb)=0 v(xa.xr4c7.q)={vdd} v(xa.xr4c7.qb)=0
-.ic v(xa.xr4c8.q)={vdd} v(xa.xr4c8.qb)=0 v(xa.xr4c9.q)={vdd} v(xa.xr4c9.qb)=0 v(xa.xr4c10.q)={vdd} v(xa.xr4c10.qb)=0 v(xa.xr4c11.q)={vdd} v(xa.xr4c11.qb)=0 v(xa.xr4c12.q)={vdd} v(xa.xr4c12.qb)=0 v(xa.xr4c13.q)={vdd} v(xa.xr4c13.qb)=0 v(xa.xr4c14.q)={vdd} v(xa.xr4c14.qb)=0 v(xa.xr4c15.q)={vdd} v(xa.xr4c15.qb)=0
-.ic v(xa.xr5c0.q)={vdd} v(xa.xr5c0.qb)=0 v(xa.xr5c1.q)={vdd} v(xa.xr5c1.qb)=0 v(xa.xr5c2.q)={vdd} v(xa.xr5c2.qb)=0 v(xa.xr5c3.q)={vdd} v(xa.xr5c3.qb)=0 v(xa.xr5c4.q)={vdd} v(xa.xr5c4.qb)=0 v(xa.xr5c5.q)={vdd} v(xa.xr5c5.qb)=0 v(xa.xr5c6.q)={vdd} v(xa.xr5c6.qb)=0 v(xa.xr5c7.q)={vdd} v(xa.xr5c7.qb)=0
-.ic v(xa.xr5c8.q)={vdd} v(xa.xr5c8.qb)=0 v(xa.xr5c9.q)={vdd} v(xa.xr5c9.qb)=0 v(xa.xr5c10.q)={vdd} v(xa.xr5c10.qb)=0 v(xa.xr5c11.q)={vdd} v(xa.xr5c11.qb)=0 v(xa.xr5c12.q)={vdd} v(xa.xr5c12.qb)=0 v(xa.xr5c13.q)={vdd} v(xa.xr5c13.qb)=0 v(xa.xr5c14.q)={vdd} v(xa.xr5c14.qb)=0 v(xa.xr5c15.q)={vdd} v(xa.xr5c15.qb)=0
-.ic v(xa.xr6c0.q)={vdd} v(xa.xr6c0.qb)=0 v(xa.xr6c1.q)={vdd} v(xa.xr6c1.qb)=0 v(xa.xr6c2.q)={vdd} v(xa.xr6c2.qb)=0 v(xa.xr6c3.q)={vdd} v(xa.xr6c3.qb)=0 v(xa.xr6c4.q)={vdd} v(xa.xr6c4.qb)=0 v(xa.xr6c5.q)={vdd} v(xa.xr6c5.qb)=0 v(xa.xr6c6.q)={vdd} v(xa.xr6c6.qb)=0 v(xa.xr6c7.q)={vdd} v(xa.xr6c7.qb)=0
-.ic v(xa.xr6c8.q)={vdd} v(xa.xr6c8.qb)=0 v(xa.xr6c9.q)={vdd} v(xa.xr6c9.qb)=0 v(xa.xr6c10.q)={vdd} v(xa.xr6c10.qb)=0 v(xa.xr6c11.q)={vdd} v(xa.xr6c11.qb)=0 v(xa.xr6c12.q)={vdd} v(xa.xr6c12.qb)=0 v(xa.xr6c13.q)={vdd} v(xa.xr6c13.qb)=0 v(xa.xr6c14.q)={vdd} v(xa.xr6c14.qb)=0 v(xa.xr6c15.q)={vdd} v(xa.xr6c15.qb)=0
-.ic v(xa.xr7c0.q)={vdd} v(xa.xr7c0.qb)=0 v(xa.xr7c1.q)={vdd} v(xa.xr7c1.qb)=0 v(xa.xr7c2.q)={vdd} v(xa.xr7c2.qb)=0 v(xa.xr7c3.q)={vdd} v(xa.xr7c3.qb)=0 v(xa.xr7c4.q)={vdd} v(xa.xr7c4.qb)=0 v(xa.xr7c5.q)={vdd} v(xa.xr7c5.qb)=0 v(xa.xr7c6.q)={vdd} v(xa.xr7c6.qb)=0 v(xa.xr7c7.q)={vdd} v(xa.xr7c7.qb)=0
-.ic v(xa.xr7c8.q)={vdd} v(xa.xr7c8.qb)=0 v(xa.xr7c9.q)={vdd} v(xa.xr7c9.qb)=0 v(xa.xr7c10.q)={vdd} v(xa.xr7c10.qb)=0 v(xa.xr7c11.q)={vdd} v(xa.xr7c11.qb)=0 v(xa.xr7c12.q)={vdd} v(xa.xr7c12.qb)=0 v(xa.xr7c13.q)={vdd} v(xa.xr7c13.qb)=0 v(xa.xr7c14.q)={vdd} v(xa.xr7c14.qb)=0 v(xa.xr7c15.q)={vdd} v(xa.xr7c15.qb)=0
-.ic v(xa.xr8c0.q)={vdd} v(xa.xr8c0.qb)=0 v(xa.xr8c1.q)={vdd} v(xa.xr8c1.qb)=0 v(xa.xr8c2.q)={vdd} v(xa.xr8c2.qb)=0 v(xa.xr8c3.q)={vdd} v(xa.xr8c3.qb)=0 v(xa.xr8c4.q)={vdd} v(xa.xr8c4.qb)=0 v(xa.xr8c5.q)={vdd} v(xa.xr8c5.qb)=0 v(xa.xr8c6.q)={vdd} v(xa.xr8c6.qb)=0 v(xa.xr8c7.q)={vdd} v(xa.xr8c7.qb)=0
-.ic v(xa.xr8c8.q)={vdd} v(xa.xr8c8.qb)=0 v(xa.xr8c9.q)={vdd} v(xa.xr8c9.qb)=0 v(xa.xr8c10.q)={vdd} v(xa.xr8c10.qb)=0 v(xa.xr8c11.q)={vdd} v(xa.xr8c11.qb)=0 v(xa.xr8c12.q)={vdd} v(xa.xr8c12.qb)=0 v(xa.xr8c13.q)={vdd} v(xa.xr8c13.qb)=0 v(xa.xr8c14.q)={vdd} v(xa.xr8c14.qb)=0 v(xa.xr8c15.q)={vdd} v(xa.xr8c15.qb)=0
-.ic v(xa.xr9c0.q)={vdd} v(xa.xr9c0.qb)=0 v(xa.xr9c1.q)={vdd} v(xa.xr9c1.qb)=0 v(xa.xr9c2.q)={vdd} v(xa.xr9c2.qb)=0 v(xa.xr9c3.q)={vdd} v(xa.xr9c3.qb)=0 v(xa.xr9c4.q)={vdd} v(xa.xr9c4.qb)=0 v(xa.xr9c5.q)={vdd} v(xa.xr9c5.qb)=0 v(xa.xr9c6.q)={vdd} v(xa.xr9c6.qb)=0 v(xa.xr9c7.q)={vdd} v(xa.xr9c7.qb)=0
-.ic v(xa.xr9c8.q)={vdd} v(xa.xr9c8.qb)=0 v(xa.xr9c9.q)={vdd} v(xa.xr9c9.qb)=0 v(xa.xr9c10.q)={vdd} v(xa.xr9c10.qb)=0 v(xa.xr9c11.q)={vdd} v(xa.xr9c11.qb)=0 v(xa.xr9c12.q)={vdd} v(xa.xr9c12.qb)=0 v(xa.xr9c13.q)={vdd} v(xa.xr9c13.qb)=0 v(xa.xr9c14.q)={vdd} v(xa.xr9c14.qb)=0 v(xa.xr9c15.q)={vdd} v(xa.xr9c15.qb)=0
-.ic v(xa.xr10c0.q)={vdd} v(xa.xr10c0.qb)=0 v(xa.xr10c1.q)={vdd} v(xa.xr10c1.qb)=0 v(xa.xr10c2.q)={vdd} v(xa.xr10c2.qb)=0 v(xa.xr10c3.q)={vdd} v(xa.xr10c3.qb)=0 v(xa.xr10c4.q)={vdd} v(xa.xr10c4.qb)=0 v(xa.xr10c5.q)={vdd} v(xa.xr10c5.qb)=0 v(xa.xr10c6.q)={vdd} v(xa.xr10c6.qb)=0 v(xa.xr10c7.q)={vdd} v(xa.xr10c7.qb)=0
-.ic v(xa.xr10c8.q)={vdd} v(xa.xr10c8.qb)=0 v(xa.xr10c9.q)={vdd} v(xa.xr10c9.qb)=0 v(xa.xr10c10.q)={vdd} v(xa.xr10c10.qb)=0 v(xa.xr10c11.q)={vdd} v(xa.xr10c11.qb)=0 v(xa.xr10c12.q)={vdd} v(xa.xr10c12.qb)=0 v(xa.xr10c13.q)={vdd} v(xa.xr10c13.qb)=0 v(xa.xr10c14.q)={vdd} v(xa.xr10c14.qb)=0 v(xa.xr10c15.q)={vdd} v(xa.xr10c15.qb)=0
-.ic v(xa.xr11c0.q)={vdd} v(xa.xr11c0.qb)=0 v(xa.xr11c1.q)={vdd} v(xa.xr11c1.qb)=0 v(xa.xr11c2.q)={vdd} v(xa.xr11c2.qb)=0 v(xa.xr11c3.q)={vdd} v(xa.xr11c3.qb)=0 v(xa.xr11c4.q)={vdd} v(xa.xr11c4.qb)=0 v(xa.xr11c5.q)={vdd} v(xa.xr11c5.qb)=0 v(xa.xr11c6.q)={vdd} v(xa.xr11c6.qb)=0 v(xa.xr11c7.q)={vdd} v(xa.xr11c7.qb)=0
-.ic v(xa.xr11c8.q)={vdd} v(xa.xr11c8.qb)=0 v(xa.xr11c9.q)={vdd} v(xa.xr11c9.qb)=0 v(xa.xr11c10.q)={vdd} v(xa.xr11c10.qb)=0 v(xa.xr11c11.q)={vdd} v(xa.xr11c11.qb)=0 v(xa.xr11c12.q)={vdd} v(xa.xr11c12.qb)=0 v(xa.xr11c13.q)={vdd} v(xa.xr11c13.qb)=0 v(xa.xr11c14.q)={vdd} v(xa.xr11c14.qb)=0 v(xa.xr11c15.q)={vdd} v(xa.xr11c15.qb)=0
-.ic v(xa.xr12c0.q)={vdd} v(xa.xr12c0.qb)=0 v(xa.xr12c1.q)={vdd} v(xa.xr12c1.qb)=0 v(xa.xr12c2.q)={vdd} v(xa.xr12c2.qb)=0 v(xa.xr12c3.q)={vdd} v(xa.xr12c3.qb)=0 v(xa.xr12c4.q)={vdd} v(xa.xr12c4.qb)=0 v(xa.xr12c5.q)={vdd} v(xa.xr12c5.qb)=0 v(xa.xr12c6.q)={vdd} v(xa.xr12c6.qb)=0 v(xa.xr12c7.q)={vdd} v(xa.xr12c7.qb)=0
-.ic v(xa.xr12c8.q)={vdd} v(xa.xr12c8.qb)=0 v(xa.xr12c9.q)={vdd} v(xa.xr12c9.qb)=0 v(xa.xr12c10.q)={vdd} v(xa.xr12c10.qb)=0 v(xa.xr12c11.q)={vdd} v(xa.xr12c11.qb)=0 v(xa.xr12c12.q)={vdd} v(xa.xr12c12.qb)=0 v(xa.xr12c13.q)={vdd} v(xa.xr12c13.qb)=0 v(xa.xr12c14.q)={vdd} v(xa.xr12c14.qb)=0 v(xa.xr12c15.q)={vdd} v(xa.xr12c15.qb)=0
-.ic v(xa.xr13c0.q)={vdd} v(xa.xr13c0.qb)=0 v(xa.xr13c1.q)={vdd} v(xa.xr13c1.qb)=0 v(xa.xr13c2.q)={vdd} v(xa.xr13c2.qb)=0 v(xa.xr13c3.q)={vdd} v(xa.xr13c3.qb)=0 v(xa.xr13c4.q)={vdd} v(xa.xr13c4.qb)=0 v(xa.xr13c5.q)={vdd} v(xa.xr13c5.qb)=0 v(xa.xr13c6.q)={vdd} v(xa.xr13c6.qb)=0 v(xa.xr13c7.q)={vdd} v(xa.xr13c7.qb)=0
-.ic v(xa.xr13c8.q)={vdd} v(xa.xr13c8.qb)=0 v(xa.xr13c9.q)={vdd} v(xa.xr13c9.qb)=0 v(xa.xr13c10.q)={vdd} v(xa.xr13c10.qb)=0 v(xa.xr13c11.q)={vdd} v(xa.xr13c11.qb)=0 v(xa.xr13c12.q)={vdd} v(xa.xr13c12.qb)=0 v(xa.xr13c13.q)={vdd} v(xa.xr13c13.qb)=0 v(xa.xr13c14.q)={vdd} v(xa.xr13c14.qb)=0 v(xa.xr13c15.q)={vdd} v(xa.xr13c15.qb)=0
-.ic v(xa.xr14c0.q)={vdd} v(xa.xr14c0.qb)=0 v(xa.xr14c1.q)={vdd} v(xa.xr14c1.qb)=0 v(xa.xr14c2.q)={vdd} v(xa.xr14c2.qb)=0 v(xa.xr14c3.q)={vdd} v(xa.xr14c3.qb)=0 v(xa.xr14c4.q)={vdd} v(xa.xr14c4.qb)=0 v(xa.xr14c5.q)={vdd} v(xa.xr14c5.qb)=0 v(xa.xr14c6.q)={vdd} v(xa.xr14c6.qb)=0 v(xa.xr14c7.q)={vdd} v(xa.xr14c7.qb)=0
-.ic v(xa.xr14c8.q)={vdd} v(xa.xr14c8.qb)=0 v(xa.xr14c9.q)={vdd} v(xa.xr14c9.qb)=0 v(xa.xr14c10.q)={vdd} v(xa.xr14c10.qb)=0 v(xa.xr14c11.q)={vdd} v(xa.xr14c11.qb)=0 v(xa.xr14c12.q)={vdd} v(xa.xr14c12.qb)=0 v(xa.xr14c13.q)={vdd} v(xa.xr14c13.qb)=0 v(xa.xr14c14.q)={vdd} v(xa.xr14c14.qb)=0 v(xa.xr14c15.q)={vdd} v(xa.xr14c15.qb)=0
-.ic v(xa.xr15c1.q)={vdd} v(xa.xr15c1.qb)=0 v(xa.xr15c2.q)={vdd} v(xa.xr15c2.qb)=0 v(xa.xr15c3.q)={vdd} v(xa.xr15c3.qb)=0 v(xa.xr15c4.q)={vdd} v(xa.xr15c4.qb)=0 v(xa.xr15c5.q)={vdd} v(xa.xr15c5.qb)=0 v(xa.xr15c6.q)={vdd} v(xa.xr15c6.qb)=0 v(xa.xr15c7.q)={vdd} v(xa.xr15c7.qb)=0
-.ic v(xa.xr15c8.q)={vdd} v(xa.xr15c8.qb)=0 v(xa.xr15c9.q)={vdd} v(xa.xr15c9.qb)=0 v(xa.xr15c10.q)={vdd} v(xa.xr15c10.qb)=0 v(xa.xr15c11.q)={vdd} v(xa.xr15c11.qb)=0 v(xa.xr15c12.q)={vdd} v(xa.xr15c12.qb)=0 v(xa.xr15c13.q)={vdd} v(xa.xr15c13.qb)=0 v(xa.xr15c14.q)={vdd} v(xa.xr15c14.qb)=0 v(xa.xr15c15.q)={vdd} v(xa.xr15c15.qb)=0
+.ic v(xa.xr0c0_q)={vdd} v(xa.xr0c0_qb)=0 v(xa.xr0c1_q)={vdd} v(xa.xr0c1_qb)=0 v(xa.xr0c2_q)={vdd} v(xa.xr0c2_qb)=0 v(xa.xr0c3_q)={vdd} v(xa.xr0c3_qb)=0 v(xa.xr0c4_q)={vdd} v(xa.xr0c4_qb)=0 v(xa.xr0c5_q)={vdd} v(xa.xr0c5_qb)=0 v(xa.xr0c6_q)={vdd} v(xa.xr0c6_qb)=0 v(xa.xr0c7_q)={vdd} v(xa.xr0c7_qb)=0
+.ic v(xa.xr0c8_q)={vdd} v(xa.xr0c8_qb)=0 v(xa.xr0c9_q)={vdd} v(xa.xr0c9_qb)=0 v(xa.xr0c10_q)={vdd} v(xa.xr0c10_qb)=0 v(xa.xr0c11_q)={vdd} v(xa.xr0c11_qb)=0 v(xa.xr0c12_q)={vdd} v(xa.xr0c12_qb)=0 v(xa.xr0c13_q)={vdd} v(xa.xr0c13_qb)=0 v(xa.xr0c14_q)={vdd} v(xa.xr0c14_qb)=0 v(xa.xr0c15_q)={vdd} v(xa.xr0c15_qb)=0
+.ic v(xa.xr1c0_q)={vdd} v(xa.xr1c0_qb)=0 v(xa.xr1c1_q)={vdd} v(xa.xr1c1_qb)=0 v(xa.xr1c2_q)={vdd} v(xa.xr1c2_qb)=0 v(xa.xr1c3_q)={vdd} v(xa.xr1c3_qb)=0 v(xa.xr1c4_q)={vdd} v(xa.xr1c4_qb)=0 v(xa.xr1c5_q)={vdd} v(xa.xr1c5_qb)=0 v(xa.xr1c6_q)={vdd} v(xa.xr1c6_qb)=0 v(xa.xr1c7_q)={vdd} v(xa.xr1c7_qb)=0
+.ic v(xa.xr1c8_q)={vdd} v(xa.xr1c8_qb)=0 v(xa.xr1c9_q)={vdd} v(xa.xr1c9_qb)=0 v(xa.xr1c10_q)={vdd} v(xa.xr1c10_qb)=0 v(xa.xr1c11_q)={vdd} v(xa.xr1c11_qb)=0 v(xa.xr1c12_q)={vdd} v(xa.xr1c12_qb)=0 v(xa.xr1c13_q)={vdd} v(xa.xr1c13_qb)=0 v(xa.xr1c14_q)={vdd} v(xa.xr1c14_qb)=0 v(xa.xr1c15_q)={vdd} v(xa.xr1c15_qb)=0
+.ic v(xa.xr2c0_q)={vdd} v(xa.xr2c0_qb)=0 v(xa.xr2c1_q)={vdd} v(xa.xr2c1_qb)=0 v(xa.xr2c2_q)={vdd} v(xa.xr2c2_qb)=0 v(xa.xr2c3_q)={vdd} v(xa.xr2c3_qb)=0 v(xa.xr2c4_q)={vdd} v(xa.xr2c4_qb)=0 v(xa.xr2c5_q)={vdd} v(xa.xr2c5_qb)=0 v(xa.xr2c6_q)={vdd} v(xa.xr2c6_qb)=0 v(xa.xr2c7_q)={vdd} v(xa.xr2c7_qb)=0
+.ic v(xa.xr2c8_q)={vdd} v(xa.xr2c8_qb)=0 v(xa.xr2c9_q)={vdd} v(xa.xr2c9_qb)=0 v(xa.xr2c10_q)={vdd} v(xa.xr2c10_qb)=0 v(xa.xr2c11_q)={vdd} v(xa.xr2c11_qb)=0 v(xa.xr2c12_q)={vdd} v(xa.xr2c12_qb)=0 v(xa.xr2c13_q)={vdd} v(xa.xr2c13_qb)=0 v(xa.xr2c14_q)={vdd} v(xa.xr2c14_qb)=0 v(xa.xr2c15_q)={vdd} v(xa.xr2c15_qb)=0
+.ic v(xa.xr3c0_q)={vdd} v(xa.xr3c0_qb)=0 v(xa.xr3c1_q)={vdd} v(xa.xr3c1_qb)=0 v(xa.xr3c2_q)={vdd} v(xa.xr3c2_qb)=0 v(xa.xr3c3_q)={vdd} v(xa.xr3c3_qb)=0 v(xa.xr3c4_q)={vdd} v(xa.xr3c4_qb)=0 v(xa.xr3c5_q)={vdd} v(xa.xr3c5_qb)=0 v(xa.xr3c6_q)={vdd} v(xa.xr3c6_qb)=0 v(xa.xr3c7_q)={vdd} v(xa.xr3c7_qb)=0
+.ic v(xa.xr3c8_q)={vdd} v(xa.xr3c8_qb)=0 v(xa.xr3c9_q)={vdd} v(xa.xr3c9_qb)=0 v(xa.xr3c10_q)={vdd} v(xa.xr3c10_qb)=0 v(xa.xr3c11_q)={vdd} v(xa.xr3c11_qb)=0 v(xa.xr3c12_q)={vdd} v(xa.xr3c12_qb)=0 v(xa.xr3c13_q)={vdd} v(xa.xr3c13_qb)=0 v(xa.xr3c14_q)={vdd} v(xa.xr3c14_qb)=0 v(xa.xr3c15_q)={vdd} v(xa.xr3c15_qb)=0
+.ic v(xa.xr4c0_q)={vdd} v(xa.xr4c0_qb)=0 v(xa.xr4c1_q)={vdd} v(xa.xr4c1_qb)=0 v(xa.xr4c2_q)={vdd} v(xa.xr4c2_qb)=0 v(xa.xr4c3_q)={vdd} v(xa.xr4c3_qb)=0 v(xa.xr4c4_q)={vdd} v(xa.xr4c4_qb)=0 v(xa.xr4c5_q)={vdd} v(xa.xr4c5_qb)=0 v(xa.xr4c6_q)={vdd} v(xa.xr4c6_qb)=0 v(xa.xr4c7_q)={vdd} v(xa.xr4c7_qb)=0
+.ic v(xa.xr4c8_q)={vdd} v(xa.xr4c8_qb)=0 v(xa.xr4c9_q)={vdd} v(xa.xr4c9_qb)=0 v(xa.xr4c10_q)={vdd} v(xa.xr4c10_qb)=0 v(xa.xr4c11_q)={vdd} v(xa.xr4c11_qb)=0 v(xa.xr4c12_q)={vdd} v(xa.xr4c12_qb)=0 v(xa.xr4c13_q)={vdd} v(xa.xr4c13_qb)=0 v(xa.xr4c14_q)={vdd} v(xa.xr4c14_qb)=0 v(xa.xr4c15_q)={vdd} v(xa.xr4c15_qb)=0
+.ic v(xa.xr5c0_q)={vdd} v(xa.xr5c0_qb)=0 v(xa.xr5c1_q)={vdd} v(xa.xr5c1_qb)=0 v(xa.xr5c2_q)={vdd} v(xa.xr5c2_qb)=0 v(xa.xr5c3_q)={vdd} v(xa.xr5c3_qb)=0 v(xa.xr5c4_q)={vdd} v(xa.xr5c4_qb)=0 v(xa.xr5c5_q)={vdd} v(xa.xr5c5_qb)=0 v(xa.xr5c6_q)={vdd} v(xa.xr5c6_qb)=0 v(xa.xr5c7_q)={vdd} v(xa.xr5c7_qb)=0
+.ic v(xa.xr5c8_q)={vdd} v(xa.xr5c8_qb)=0 v(xa.xr5c9_q)={vdd} v(xa.xr5c9_qb)=0 v(xa.xr5c10_q)={vdd} v(xa.xr5c10_qb)=0 v(xa.xr5c11_q)={vdd} v(xa.xr5c11_qb)=0 v(xa.xr5c12_q)={vdd} v(xa.xr5c12_qb)=0 v(xa.xr5c13_q)={vdd} v(xa.xr5c13_qb)=0 v(xa.xr5c14_q)={vdd} v(xa.xr5c14_qb)=0 v(xa.xr5c15_q)={vdd} v(xa.xr5c15_qb)=0
+.ic v(xa.xr6c0_q)={vdd} v(xa.xr6c0_qb)=0 v(xa.xr6c1_q)={vdd} v(xa.xr6c1_qb)=0 v(xa.xr6c2_q)={vdd} v(xa.xr6c2_qb)=0 v(xa.xr6c3_q)={vdd} v(xa.xr6c3_qb)=0 v(xa.xr6c4_q)={vdd} v(xa.xr6c4_qb)=0 v(xa.xr6c5_q)={vdd} v(xa.xr6c5_qb)=0 v(xa.xr6c6_q)={vdd} v(xa.xr6c6_qb)=0 v(xa.xr6c7_q)={vdd} v(xa.xr6c7_qb)=0
+.ic v(xa.xr6c8_q)={vdd} v(xa.xr6c8_qb)=0 v(xa.xr6c9_q)={vdd} v(xa.xr6c9_qb)=0 v(xa.xr6c10_q)={vdd} v(xa.xr6c10_qb)=0 v(xa.xr6c11_q)={vdd} v(xa.xr6c11_qb)=0 v(xa.xr6c12_q)={vdd} v(xa.xr6c12_qb)=0 v(xa.xr6c13_q)={vdd} v(xa.xr6c13_qb)=0 v(xa.xr6c14_q)={vdd} v(xa.xr6c14_qb)=0 v(xa.xr6c15_q)={vdd} v(xa.xr6c15_qb)=0
+.ic v(xa.xr7c0_q)={vdd} v(xa.xr7c0_qb)=0 v(xa.xr7c1_q)={vdd} v(xa.xr7c1_qb)=0 v(xa.xr7c2_q)={vdd} v(xa.xr7c2_qb)=0 v(xa.xr7c3_q)={vdd} v(xa.xr7c3_qb)=0 v(xa.xr7c4_q)={vdd} v(xa.xr7c4_qb)=0 v(xa.xr7c5_q)={vdd} v(xa.xr7c5_qb)=0 v(xa.xr7c6_q)={vdd} v(xa.xr7c6_qb)=0 v(xa.xr7c7_q)={vdd} v(xa.xr7c7_qb)=0
+.ic v(xa.xr7c8_q)={vdd} v(xa.xr7c8_qb)=0 v(xa.xr7c9_q)={vdd} v(xa.xr7c9_qb)=0 v(xa.xr7c10_q)={vdd} v(xa.xr7c10_qb)=0 v(xa.xr7c11_q)={vdd} v(xa.xr7c11_qb)=0 v(xa.xr7c12_q)={vdd} v(xa.xr7c12_qb)=0 v(xa.xr7c13_q)={vdd} v(xa.xr7c13_qb)=0 v(xa.xr7c14_q)={vdd} v(xa.xr7c14_qb)=0 v(xa.xr7c15_q)={vdd} v(xa.xr7c15_qb)=0
+.ic v(xa.xr8c0_q)={vdd} v(xa.xr8c0_qb)=0 v(xa.xr8c1_q)={vdd} v(xa.xr8c1_qb)=0 v(xa.xr8c2_q)={vdd} v(xa.xr8c2_qb)=0 v(xa.xr8c3_q)={vdd} v(xa.xr8c3_qb)=0 v(xa.xr8c4_q)={vdd} v(xa.xr8c4_qb)=0 v(xa.xr8c5_q)={vdd} v(xa.xr8c5_qb)=0 v(xa.xr8c6_q)={vdd} v(xa.xr8c6_qb)=0 v(xa.xr8c7_q)={vdd} v(xa.xr8c7_qb)=0
+.ic v(xa.xr8c8_q)={vdd} v(xa.xr8c8_qb)=0 v(xa.xr8c9_q)={vdd} v(xa.xr8c9_qb)=0 v(xa.xr8c10_q)={vdd} v(xa.xr8c10_qb)=0 v(xa.xr8c11_q)={vdd} v(xa.xr8c11_qb)=0 v(xa.xr8c12_q)={vdd} v(xa.xr8c12_qb)=0 v(xa.xr8c13_q)={vdd} v(xa.xr8c13_qb)=0 v(xa.xr8c14_q)={vdd} v(xa.xr8c14_qb)=0 v(xa.xr8c15_q)={vdd} v(xa.xr8c15_qb)=0
+.ic v(xa.xr9c0_q)={vdd} v(xa.xr9c0_qb)=0 v(xa.xr9c1_q)={vdd} v(xa.xr9c1_qb)=0 v(xa.xr9c2_q)={vdd} v(xa.xr9c2_qb)=0 v(xa.xr9c3_q)={vdd} v(xa.xr9c3_qb)=0 v(xa.xr9c4_q)={vdd} v(xa.xr9c4_qb)=0 v(xa.xr9c5_q)={vdd} v(xa.xr9c5_qb)=0 v(xa.xr9c6_q)={vdd} v(xa.xr9c6_qb)=0 v(xa.xr9c7_q)={vdd} v(xa.xr9c7_qb)=0
+.ic v(xa.xr9c8_q)={vdd} v(xa.xr9c8_qb)=0 v(xa.xr9c9_q)={vdd} v(xa.xr9c9_qb)=0 v(xa.xr9c10_q)={vdd} v(xa.xr9c10_qb)=0 v(xa.xr9c11_q)={vdd} v(xa.xr9c11_qb)=0 v(xa.xr9c12_q)={vdd} v(xa.xr9c12_qb)=0 v(xa.xr9c13_q)={vdd} v(xa.xr9c13_qb)=0 v(xa.xr9c14_q)={vdd} v(xa.xr9c14_qb)=0 v(xa.xr9c15_q)={vdd} v(xa.xr9c15_qb)=0
+.ic v(xa.xr10c0_q)={vdd} v(xa.xr10c0_qb)=0 v(xa.xr10c1_q)={vdd} v(xa.xr10c1_qb)=0 v(xa.xr10c2_q)={vdd} v(xa.xr10c2_qb)=0 v(xa.xr10c3_q)={vdd} v(xa.xr10c3_qb)=0 v(xa.xr10c4_q)={vdd} v(xa.xr10c4_qb)=0 v(xa.xr10c5_q)={vdd} v(xa.xr10c5_qb)=0 v(xa.xr10c6_q)={vdd} v(xa.xr10c6_qb)=0 v(xa.xr10c7_q)={vdd} v(xa.xr10c7_qb)=0
+.ic v(xa.xr10c8_q)={vdd} v(xa.xr10c8_qb)=0 v(xa.xr10c9_q)={vdd} v(xa.xr10c9_qb)=0 v(xa.xr10c10_q)={vdd} v(xa.xr10c10_qb)=0 v(xa.xr10c11_q)={vdd} v(xa.xr10c11_qb)=0 v(xa.xr10c12_q)={vdd} v(xa.xr10c12_qb)=0 v(xa.xr10c13_q)={vdd} v(xa.xr10c13_qb)=0 v(xa.xr10c14_q)={vdd} v(xa.xr10c14_qb)=0 v(xa.xr10c15_q)={vdd} v(xa.xr10c15_qb)=0
+.ic v(xa.xr11c0_q)={vdd} v(xa.xr11c0_qb)=0 v(xa.xr11c1_q)={vdd} v(xa.xr11c1_qb)=0 v(xa.xr11c2_q)={vdd} v(xa.xr11c2_qb)=0 v(xa.xr11c3_q)={vdd} v(xa.xr11c3_qb)=0 v(xa.xr11c4_q)={vdd} v(xa.xr11c4_qb)=0 v(xa.xr11c5_q)={vdd} v(xa.xr11c5_qb)=0 v(xa.xr11c6_q)={vdd} v(xa.xr11c6_qb)=0 v(xa.xr11c7_q)={vdd} v(xa.xr11c7_qb)=0
+.ic v(xa.xr11c8_q)={vdd} v(xa.xr11c8_qb)=0 v(xa.xr11c9_q)={vdd} v(xa.xr11c9_qb)=0 v(xa.xr11c10_q)={vdd} v(xa.xr11c10_qb)=0 v(xa.xr11c11_q)={vdd} v(xa.xr11c11_qb)=0 v(xa.xr11c12_q)={vdd} v(xa.xr11c12_qb)=0 v(xa.xr11c13_q)={vdd} v(xa.xr11c13_qb)=0 v(xa.xr11c14_q)={vdd} v(xa.xr11c14_qb)=0 v(xa.xr11c15_q)={vdd} v(xa.xr11c15_qb)=0
+.ic v(xa.xr12c0_q)={vdd} v(xa.xr12c0_qb)=0 v(xa.xr12c1_q)={vdd} v(xa.xr12c1_qb)=0 v(xa.xr12c2_q)={vdd} v(xa.xr12c2_qb)=0 v(xa.xr12c3_q)={vdd} v(xa.xr12c3_qb)=0 v(xa.xr12c4_q)={vdd} v(xa.xr12c4_qb)=0 v(xa.xr12c5_q)={vdd} v(xa.xr12c5_qb)=0 v(xa.xr12c6_q)={vdd} v(xa.xr12c6_qb)=0 v(xa.xr12c7_q)={vdd} v(xa.xr12c7_qb)=0
+.ic v(xa.xr12c8_q)={vdd} v(xa.xr12c8_qb)=0 v(xa.xr12c9_q)={vdd} v(xa.xr12c9_qb)=0 v(xa.xr12c10_q)={vdd} v(xa.xr12c10_qb)=0 v(xa.xr12c11_q)={vdd} v(xa.xr12c11_qb)=0 v(xa.xr12c12_q)={vdd} v(xa.xr12c12_qb)=0 v(xa.xr12c13_q)={vdd} v(xa.xr12c13_qb)=0 v(xa.xr12c14_q)={vdd} v(xa.xr12c14_qb)=0 v(xa.xr12c15_q)={vdd} v(xa.xr12c15_qb)=0
+.ic v(xa.xr13c0_q)={vdd} v(xa.xr13c0_qb)=0 v(xa.xr13c1_q)={vdd} v(xa.xr13c1_qb)=0 v(xa.xr13c2_q)={vdd} v(xa.xr13c2_qb)=0 v(xa.xr13c3_q)={vdd} v(xa.xr13c3_qb)=0 v(xa.xr13c4_q)={vdd} v(xa.xr13c4_qb)=0 v(xa.xr13c5_q)={vdd} v(xa.xr13c5_qb)=0 v(xa.xr13c6_q)={vdd} v(xa.xr13c6_qb)=0 v(xa.xr13c7_q)={vdd} v(xa.xr13c7_qb)=0
+.ic v(xa.xr13c8_q)={vdd} v(xa.xr13c8_qb)=0 v(xa.xr13c9_q)={vdd} v(xa.xr13c9_qb)=0 v(xa.xr13c10_q)={vdd} v(xa.xr13c10_qb)=0 v(xa.xr13c11_q)={vdd} v(xa.xr13c11_qb)=0 v(xa.xr13c12_q)={vdd} v(xa.xr13c12_qb)=0 v(xa.xr13c13_q)={vdd} v(xa.xr13c13_qb)=0 v(xa.xr13c14_q)={vdd} v(xa.xr13c14_qb)=0 v(xa.xr13c15_q)={vdd} v(xa.xr13c15_qb)=0
+.ic v(xa.xr14c0_q)={vdd} v(xa.xr14c0_qb)=0 v(xa.xr14c1_q)={vdd} v(xa.xr14c1_qb)=0 v(xa.xr14c2_q)={vdd} v(xa.xr14c2_qb)=0 v(xa.xr14c3_q)={vdd} v(xa.xr14c3_qb)=0 v(xa.xr14c4_q)={vdd} v(xa.xr14c4_qb)=0 v(xa.xr14c5_q)={vdd} v(xa.xr14c5_qb)=0 v(xa.xr14c6_q)={vdd} v(xa.xr14c6_qb)=0 v(xa.xr14c7_q)={vdd} v(xa.xr14c7_qb)=0
+.ic v(xa.xr14c8_q)={vdd} v(xa.xr14c8_qb)=0 v(xa.xr14c9_q)={vdd} v(xa.xr14c9_qb)=0 v(xa.xr14c10_q)={vdd} v(xa.xr14c10_qb)=0 v(xa.xr14c11_q)={vdd} v(xa.xr14c11_qb)=0 v(xa.xr14c12_q)={vdd} v(xa.xr14c12_qb)=0 v(xa.xr14c13_q)={vdd} v(xa.xr14c13_qb)=0 v(xa.xr14c14_q)={vdd} v(xa.xr14c14_qb)=0 v(xa.xr14c15_q)={vdd} v(xa.xr14c15_qb)=0
+.ic v(xa.xr15c0_q)=0 v(xa.xr15c0_qb)={vdd} v(xa.xr15c1_q)={vdd} v(xa.xr15c1_qb)=0 v(xa.xr15c2_q)={vdd} v(xa.xr15c2_qb)=0 v(xa.xr15c3_q)={vdd} v(xa.xr15c3_qb)=0 v(xa.xr15c4_q)={vdd} v(xa.xr15c4_qb)=0 v(xa.xr15c5_q)={vdd} v(xa.xr15c5_qb)=0 v(xa.xr15c6_q)={vdd} v(xa.xr15c6_qb)=0 v(xa.xr15c7_q)={vdd} v(xa.xr15c7_qb)=0
+.ic v(xa.xr15c8_q)={vdd} v(xa.xr15c8_qb)=0 v(xa.xr15c9_q)={vdd} v(xa.xr15c9_qb)=0 v(xa.xr15c10_q)={vdd} v(xa.xr15c10_qb)=0 v(xa.xr15c11_q)={vdd} v(xa.xr15c11_qb)=0 v(xa.xr15c12_q)={vdd} v(xa.xr15c12_qb)=0 v(xa.xr15c13_q)={vdd} v(xa.xr15c13_qb)=0 v(xa.xr15c14_q)={vdd} v(xa.xr15c14_qb)=0 v(xa.xr15c15_q)={vdd} v(xa.xr15c15_qb)=0
 
 * The word line ramps at 6 mV/ns at 1.2 V. A .dc sweep of this array needed gmin stepping at every
 * point and ran for over 25 minutes, so the trip is taken from a slow ramp instead, which reads
-* a few mV late and so errs towards less margin.
-.tran 0.5n 205n uic
+* a few mV late and so errs towards less margin. The output step is coarse because ngspice
+* shortens its own step through every flip, and a finer one only adds points on the ramp.
+.tran 5n {ramp_start + 5n + ramp_time} uic
 
 .control
 set num_threads=1
-save v(vdd) v(bl0) v(blb0) v(xa.xr15c0.q) v(xa.xr15c0.qb) v(xa.xr15c1.q) v(xa.xr15c1.qb) v(xa.xr15c2.q) v(xa.xr15c2.qb) v(xa.xr15c3.q) v(xa.xr15c3.qb) v(xa.xr15c4.q) v(xa.xr15c4.qb) v(xa.xr15c5.q) v(xa.xr15c5.qb) v(xa.xr15c6.q) v(xa.xr15c6.qb) v(xa.xr15c7.q) v(xa.xr15c7.qb) v(xa.xr15c8.q) v(xa.xr15c8.qb) v(xa.xr15c9.q) v(xa.xr15c9.qb) v(xa.xr15c10.q) v(xa.xr15c10.qb) v(xa.xr15c11.q) v(xa.xr15c11.qb) v(xa.xr15c12.q) v(xa.xr15c12.qb) v(xa.xr15c13.q) v(xa.xr15c13.qb) v(xa.xr15c14.q) v(xa.xr15c14.qb) v(xa.xr15c15.q) v(xa.xr15c15.qb)
+save v(vdd) v(wl15) v(bl0) v(blb0) v(xa.xr15c0_q) v(xa.xr15c0_qb) v(xa.xr15c1_q) v(xa.xr15c1_qb) v(xa.xr15c2_q) v(xa.xr15c2_qb) v(xa.xr15c3_q) v(xa.xr15c3_qb) v(xa.xr15c4_q)
+save v(xa.xr15c4_qb) v(xa.xr15c5_q) v(xa.xr15c5_qb) v(xa.xr15c6_q) v(xa.xr15c6_qb) v(xa.xr15c7_q) v(xa.xr15c7_qb) v(xa.xr15c8_q) v(xa.xr15c8_qb) v(xa.xr15c9_q) v(xa.xr15c9_qb) v(xa.xr15c10_q)
+save v(xa.xr15c10_qb) v(xa.xr15c11_q) v(xa.xr15c11_qb) v(xa.xr15c12_q) v(xa.xr15c12_qb) v(xa.xr15c13_q) v(xa.xr15c13_qb) v(xa.xr15c14_q) v(xa.xr15c14_qb) v(xa.xr15c15_q) v(xa.xr15c15_qb)
 run
 
-* flip of each written cell, where its nodes cross
-* a failed meas keeps its old value, so each starts above VDD and a cell that never flips
-* leaves the figure unprinted
-let flip0 = 1e3
-let flip1 = 1e3
-let flip2 = 1e3
-let flip3 = 1e3
-let flip4 = 1e3
-let flip5 = 1e3
-let flip6 = 1e3
-let flip7 = 1e3
-let flip8 = 1e3
-let flip9 = 1e3
-let flip10 = 1e3
-let flip11 = 1e3
-let flip12 = 1e3
-let flip13 = 1e3
-let flip14 = 1e3
-let flip15 = 1e3
-meas tran flip0 when v(xa.xr15c0.q)=v(xa.xr15c0.qb) cross=1
-meas tran flip1 when v(xa.xr15c1.q)=v(xa.xr15c1.qb) cross=1
-meas tran flip2 when v(xa.xr15c2.q)=v(xa.xr15c2.qb) cross=1
-meas tran flip3 when v(xa.xr15c3.q)=v(xa.xr15c3.qb) cross=1
-meas tran flip4 when v(xa.xr15c4.q)=v(xa.xr15c4.qb) cross=1
-meas tran flip5 when v(xa.xr15c5.q)=v(xa.xr15c5.qb) cross=1
-meas tran flip6 when v(xa.xr15c6.q)=v(xa.xr15c6.qb) cross=1
-meas tran flip7 when v(xa.xr15c7.q)=v(xa.xr15c7.qb) cross=1
-meas tran flip8 when v(xa.xr15c8.q)=v(xa.xr15c8.qb) cross=1
-meas tran flip9 when v(xa.xr15c9.q)=v(xa.xr15c9.qb) cross=1
-meas tran flip10 when v(xa.xr15c10.q)=v(xa.xr15c10.qb) cross=1
-meas tran flip11 when v(xa.xr15c11.q)=v(xa.xr15c11.qb) cross=1
-meas tran flip12 when v(xa.xr15c12.q)=v(xa.xr15c12.qb) cross=1
-meas tran flip13 when v(xa.xr15c13.q)=v(xa.xr15c13.qb) cross=1
-meas tran flip14 when v(xa.xr15c14.q)=v(xa.xr15c14.qb) cross=1
-meas tran flip15 when v(xa.xr15c15.q)=v(xa.xr15c15.qb) cross=1
+* each written cell must still hold its old value as the ramp starts; a cell already in its
+* new state there has not been written by the word line, and the sample prints no margin
+let early = 0
+let unread = 0
+let q0_start = -1e30
+let qb0_start = -1e30
+meas tran q0_start find v(xa.xr15c0_q) at=$&ramp_start
+meas tran qb0_start find v(xa.xr15c0_qb) at=$&ramp_start
+let unread = unread + (q0_start eq -1e30) + (qb0_start eq -1e30)
+let early = early + (q0_start gt qb0_start)
+let q1_start = -1e30
+let qb1_start = -1e30
+meas tran q1_start find v(xa.xr15c1_q) at=$&ramp_start
+meas tran qb1_start find v(xa.xr15c1_qb) at=$&ramp_start
+let unread = unread + (q1_start eq -1e30) + (qb1_start eq -1e30)
+let early = early + (q1_start lt qb1_start)
+let q2_start = -1e30
+let qb2_start = -1e30
+meas tran q2_start find v(xa.xr15c2_q) at=$&ramp_start
+meas tran qb2_start find v(xa.xr15c2_qb) at=$&ramp_start
+let unread = unread + (q2_start eq -1e30) + (qb2_start eq -1e30)
+let early = early + (q2_start lt qb2_start)
+let q3_start = -1e30
+let qb3_start = -1e30
+meas tran q3_start find v(xa.xr15c3_q) at=$&ramp_start
+meas tran qb3_start find v(xa.xr15c3_qb) at=$&ramp_start
+let unread = unread + (q3_start eq -1e30) + (qb3_start eq -1e30)
+let early = early + (q3_start lt qb3_start)
+let q4_start = -1e30
+let qb4_start = -1e30
+meas tran q4_start find v(xa.xr15c4_q) at=$&ramp_start
+meas tran qb4_start find v(xa.xr15c4_qb) at=$&ramp_start
+let unread = unread + (q4_start eq -1e30) + (qb4_start eq -1e30)
+let early = early + (q4_start lt qb4_start)
+let q5_start = -1e30
+let qb5_start = -1e30
+meas tran q5_start find v(xa.xr15c5_q) at=$&ramp_start
+meas tran qb5_start find v(xa.xr15c5_qb) at=$&ramp_start
+let unread = unread + (q5_start eq -1e30) + (qb5_start eq -1e30)
+let early = early + (q5_start lt qb5_start)
+let q6_start = -1e30
+let qb6_start = -1e30
+meas tran q6_start find v(xa.xr15c6_q) at=$&ramp_start
+meas tran qb6_start find v(xa.xr15c6_qb) at=$&ramp_start
+let unread = unread + (q6_start eq -1e30) + (qb6_start eq -1e30)
+let early = early + (q6_start lt qb6_start)
+let q7_start = -1e30
+let qb7_start = -1e30
+meas tran q7_start find v(xa.xr15c7_q) at=$&ramp_start
+meas tran qb7_start find v(xa.xr15c7_qb) at=$&ramp_start
+let unread = unread + (q7_start eq -1e30) + (qb7_start eq -1e30)
+let early = early + (q7_start lt qb7_start)
+let q8_start = -1e30
+let qb8_start = -1e30
+meas tran q8_start find v(xa.xr15c8_q) at=$&ramp_start
+meas tran qb8_start find v(xa.xr15c8_qb) at=$&ramp_start
+let unread = unread + (q8_start eq -1e30) + (qb8_start eq -1e30)
+let early = early + (q8_start lt qb8_start)
+let q9_start = -1e30
+let qb9_start = -1e30
+meas tran q9_start find v(xa.xr15c9_q) at=$&ramp_start
+meas tran qb9_start find v(xa.xr15c9_qb) at=$&ramp_start
+let unread = unread + (q9_start eq -1e30) + (qb9_start eq -1e30)
+let early = early + (q9_start lt qb9_start)
+let q10_start = -1e30
+let qb10_start = -1e30
+meas tran q10_start find v(xa.xr15c10_q) at=$&ramp_start
+meas tran qb10_start find v(xa.xr15c10_qb) at=$&ramp_start
+let unread = unread + (q10_start eq -1e30) + (qb10_start eq -1e30)
+let early = early + (q10_start lt qb10_start)
+let q11_start = -1e30
+let qb11_start = -1e30
+meas tran q11_start find v(xa.xr15c11_q) at=$&ramp_start
+meas tran qb11_start find v(xa.xr15c11_qb) at=$&ramp_start
+let unread = unread + (q11_start eq -1e30) + (qb11_start eq -1e30)
+let early = early + (q11_start lt qb11_start)
+let q12_start = -1e30
+let qb12_start = -1e30
+meas tran q12_start find v(xa.xr15c12_q) at=$&ramp_start
+meas tran qb12_start find v(xa.xr15c12_qb) at=$&ramp_start
+let unread = unread + (q12_start eq -1e30) + (qb12_start eq -1e30)
+let early = early + (q12_start lt qb12_start)
+let q13_start = -1e30
+let qb13_start = -1e30
+meas tran q13_start find v(xa.xr15c13_q) at=$&ramp_start
+meas tran qb13_start find v(xa.xr15c13_qb) at=$&ramp_start
+let unread = unread + (q13_start eq -1e30) + (qb13_start eq -1e30)
+let early = early + (q13_start lt qb13_start)
+let q14_start = -1e30
+let qb14_start = -1e30
+meas tran q14_start find v(xa.xr15c14_q) at=$&ramp_start
+meas tran qb14_start find v(xa.xr15c14_qb) at=$&ramp_start
+let unread = unread + (q14_start eq -1e30) + (qb14_start eq -1e30)
+let early = early + (q14_start lt qb14_start)
+let q15_start = -1e30
+let qb15_start = -1e30
+meas tran q15_start find v(xa.xr15c15_q) at=$&ramp_start
+meas tran qb15_start find v(xa.xr15c15_qb) at=$&ramp_start
+let unread = unread + (q15_start eq -1e30) + (qb15_start eq -1e30)
+let early = early + (q15_start lt qb15_start)
+
+* flip of each written cell, where its nodes cross after the ramp starts
+* a failed meas keeps its old value, so each starts past the ramp end and a cell that never
+* flips leaves the figure unprinted
+let flip0 = 2*ramp_end
+let flip1 = 2*ramp_end
+let flip2 = 2*ramp_end
+let flip3 = 2*ramp_end
+let flip4 = 2*ramp_end
+let flip5 = 2*ramp_end
+let flip6 = 2*ramp_end
+let flip7 = 2*ramp_end
+let flip8 = 2*ramp_end
+let flip9 = 2*ramp_end
+let flip10 = 2*ramp_end
+let flip11 = 2*ramp_end
+let flip12 = 2*ramp_end
+let flip13 = 2*ramp_end
+let flip14 = 2*ramp_end
+let flip15 = 2*ramp_end
+meas tran flip0 when v(xa.xr15c0_q)=v(xa.xr15c0_qb) cross=1 td=$&ramp_start
+meas tran flip1 when v(xa.xr15c1_q)=v(xa.xr15c1_qb) cross=1 td=$&ramp_start
+meas tran flip2 when v(xa.xr15c2_q)=v(xa.xr15c2_qb) cross=1 td=$&ramp_start
+meas tran flip3 when v(xa.xr15c3_q)=v(xa.xr15c3_qb) cross=1 td=$&ramp_start
+meas tran flip4 when v(xa.xr15c4_q)=v(xa.xr15c4_qb) cross=1 td=$&ramp_start
+meas tran flip5 when v(xa.xr15c5_q)=v(xa.xr15c5_qb) cross=1 td=$&ramp_start
+meas tran flip6 when v(xa.xr15c6_q)=v(xa.xr15c6_qb) cross=1 td=$&ramp_start
+meas tran flip7 when v(xa.xr15c7_q)=v(xa.xr15c7_qb) cross=1 td=$&ramp_start
+meas tran flip8 when v(xa.xr15c8_q)=v(xa.xr15c8_qb) cross=1 td=$&ramp_start
+meas tran flip9 when v(xa.xr15c9_q)=v(xa.xr15c9_qb) cross=1 td=$&ramp_start
+meas tran flip10 when v(xa.xr15c10_q)=v(xa.xr15c10_qb) cross=1 td=$&ramp_start
+meas tran flip11 when v(xa.xr15c11_q)=v(xa.xr15c11_qb) cross=1 td=$&ramp_start
+meas tran flip12 when v(xa.xr15c12_q)=v(xa.xr15c12_qb) cross=1 td=$&ramp_start
+meas tran flip13 when v(xa.xr15c13_q)=v(xa.xr15c13_qb) cross=1 td=$&ramp_start
+meas tran flip14 when v(xa.xr15c14_q)=v(xa.xr15c14_qb) cross=1 td=$&ramp_start
+meas tran flip15 when v(xa.xr15c15_q)=v(xa.xr15c15_qb) cross=1 td=$&ramp_start
 compose flips values $&flip0 $&flip1 $&flip2 $&flip3 $&flip4 $&flip5 $&flip6 $&flip7 $&flip8 $&flip9 $&flip10 $&flip11 $&flip12 $&flip13 $&flip14 $&flip15
 let worst = vecmax(flips)
-if worst lt 205e-9
-  let margin = v(vdd)[0] * (1 - (worst - 5e-9) / 200e-9) * 1000
-  echo "margin_mv = $&margin"
-else
+if unread gt 0
+  echo "a written cell's state at the ramp start was not measured"
+end
+if early gt 0
+  echo "a written cell was in its new state before the word line rose"
+end
+if worst ge ramp_end
   echo "a written cell did not flip"
+end
+let faults = unread + early
+if faults eq 0
+  if worst lt ramp_end
+    let wl_trip = -1e30
+    meas tran wl_trip find v(wl15) at=$&worst
+    if wl_trip gt -1e30
+      let margin = (v(vdd)[0] - wl_trip) * 1000
+      echo "margin_mv = $&margin"
+    end
+  end
 end
 
 * bitline of column 0 against the 15 buffers, before WL rises
-meas tran blb0_before find v(blb0) at=4.9n
-let low_line = blb0_before * 1000
-echo "low_line_mv = $&low_line"
+let blb0_before = -1
+meas tran blb0_before find v(blb0) at=$&ramp_start
+if blb0_before ge 0
+  let low_line = blb0_before * 1000
+  echo "low_line_mv = $&low_line"
+end
 .endc
+.end

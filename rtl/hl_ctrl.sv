@@ -21,14 +21,14 @@ module hl_ctrl (
   localparam int FAST_SENSE_DELAY    = 11;
   localparam int FAST_SENSE_WIDTH    = 6;
   localparam int FAST_WRITE_PULSE    = 18;
-  localparam int FAST_WRITE_RECOVERY = 6;
+  localparam int FAST_WRITE_RECOVERY = 4;
 
   // chain stages between taps, low-power section
   localparam int SLOW_READ_PULSE     = 2;
   localparam int SLOW_SENSE_DELAY    = 8;
   localparam int SLOW_SENSE_WIDTH    = 8;
-  localparam int SLOW_WRITE_PULSE    = 16;
-  localparam int SLOW_WRITE_RECOVERY = 6;
+  localparam int SLOW_WRITE_PULSE    = 12;
+  localparam int SLOW_WRITE_RECOVERY = 4;
 
   // tap positions
   localparam int FAST_SENSE_START = FAST_READ_PULSE + FAST_SENSE_DELAY;
@@ -47,9 +47,9 @@ module hl_ctrl (
   logic go, done, sequence_end;
   logic [FAST_LENGTH:0] fast_chain;
   logic [SLOW_LENGTH:0] slow_chain;
-  logic read_pulse_end, sense_start, read_end;
+  logic sense_start, read_end;
   logic write_pulse_end, write_end;
-  logic read_stop, data_gate_n, fast_read_tap, slow_read_tap;
+  logic read_stop, data_gate_n;
 
   // clock buffer
   (* keep, dont_touch = "true" *)
@@ -96,18 +96,28 @@ module hl_ctrl (
   end
 
   // taps
-  assign fast_read_tap   = FAST_READ_PULSE % 2 ? ~fast_chain[FAST_READ_PULSE] : fast_chain[FAST_READ_PULSE];
-  assign slow_read_tap   = SLOW_READ_PULSE % 2 ? ~slow_chain[SLOW_READ_PULSE] : slow_chain[SLOW_READ_PULSE];
-  assign read_pulse_end  = fast_read_tap | slow_read_tap;
-  assign sense_start     = fast_chain[FAST_SENSE_START] | slow_chain[SLOW_SENSE_START];
   assign read_end        = fast_chain[FAST_READ_END]    | slow_chain[SLOW_READ_END];
-  assign write_pulse_end = fast_chain[FAST_WRITE_END]   | slow_chain[SLOW_WRITE_END];
   assign write_end       = fast_chain[FAST_WRITE_END + FAST_WRITE_RECOVERY]
                          | slow_chain[SLOW_WRITE_END + SLOW_WRITE_RECOVERY];
 
+  // The tap gates that time SE and the end of a write are kept, so that synthesis cannot trade them
+  // for weaker ones and shift those edges.
+  (* keep, dont_touch = "true" *)
+  sky130_fd_sc_hd__or2_2 sense_start_gate (.A(fast_chain[FAST_SENSE_START]), .B(slow_chain[SLOW_SENSE_START]),
+                                           .X(sense_start));
+  (* keep, dont_touch = "true" *)
+  sky130_fd_sc_hd__or2_2 write_pulse_end_gate (.A(fast_chain[FAST_WRITE_END]), .B(slow_chain[SLOW_WRITE_END]),
+                                               .X(write_pulse_end));
+
   assign sequence_end = we_q ? write_end : read_end;
 
-  assign read_stop = we_q | read_pulse_end;
+  // WLEN_R falls one gate after its tap, so the read pulse is the tap delay; the fast pulse is an odd
+  // tap, taken inverted by the gate's own inverting input
+  if (FAST_READ_PULSE % 2 == 0 || SLOW_READ_PULSE % 2 == 1)
+    $error("hl_ctrl: read_stop_gate expects an odd fast and an even slow read pulse");
+  (* keep, dont_touch = "true" *)
+  sky130_fd_sc_hd__or3b_1 read_stop_gate (.A(slow_chain[SLOW_READ_PULSE]), .B(we_q), .C_N(fast_chain[FAST_READ_PULSE]),
+                                          .X(read_stop));
 
   // output drivers
   (* keep, dont_touch = "true" *)
@@ -115,12 +125,14 @@ module hl_ctrl (
   // WLEN_R and SE are gated in their drivers, because a slow nor stage ahead of a buffer shaved the read pulse
   (* keep, dont_touch = "true" *)
   sky130_fd_sc_hd__and2b_4 wlen_r_driver (.A_N(read_stop), .B(go), .X(WLEN_R));
-  (* keep, dont_touch = "true" *)
   // the word line rises with WDEN, because the drivers pull a bitline down faster than the cell flips
   (* keep, dont_touch = "true" *)
   sky130_fd_sc_hd__and3b_4 wlen_w_driver (.A_N(write_pulse_end), .B(go), .C(we_q), .X(WLEN_W));
+  // WDEN ends at the word line's own tap, because every unselected row ground bridges the driven
+  // bitlines for as long as it is high. The write drivers let go two stages after WDEN, as the row
+  // driver lowers WL two stages after WLEN_W, so the bitlines are still driven as WL falls.
   (* keep, dont_touch = "true" *)
-  sky130_fd_sc_hd__and2_4 wden_driver (.A(we_q), .B(go), .X(WDEN));
+  sky130_fd_sc_hd__and3b_4 wden_driver (.A_N(write_pulse_end), .B(go), .C(we_q), .X(WDEN));
   (* keep, dont_touch = "true" *)
   sky130_fd_sc_hd__and3b_4 se_driver (.A_N(we_q), .B(go), .C(sense_start), .X(SE));
 

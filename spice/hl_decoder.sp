@@ -69,7 +69,7 @@ XNTAIL RWLB TG VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.
 
 * RWLB pull-up gate, off while this row reads or while WDEN is high
 XPUA PUG RDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the pull-up back on after the read
-XPUB PUG WDENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the pull-up back on after the write
+XPUB PUG WDENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the pull-up off at the write start, ahead of the write drivers
 XNUA PUG WDENB NU VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two in series, low in hold
 XNUB NU RDB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two in series
 
@@ -85,7 +85,7 @@ XPKEEP RWLB VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 p
 
 * WDEN inverted for all rows
 XPWD WDENB WDEN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 pull-up gate nand inputs
-XNWD WDENB WDEN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ releases the pull-ups at the write start
+XNWD WDENB WDEN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ releases the pull-ups before the write drivers pull a bitline low
 
 * predecode
 XPLO A0 A1 PL0B PL1B PL2B PL3B VDD VSS hl_decoder_predecode

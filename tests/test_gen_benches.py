@@ -55,13 +55,13 @@ def test_clock_rises_at_mid_cycle():
 def test_errors_count_each_bit_against_its_word():
     control = gen_benches.Control(small_program())
     control.errors()
-    checks = [line for line in control.lines if line.startswith("let errors = errors")]
+    checks = [line for line in control.lines if line.startswith("let wrong = wrong")]
     assert len(checks) == 32
     # 0x8001 read in cycle 2: bit 0 must be high, bit 1 low
-    assert "let errors = errors + (q2_0 lt half)" in checks
-    assert "let errors = errors + (q2_1 gt half)" in checks
+    assert "let wrong = wrong + (q2_0 lt half)" in checks
+    assert "let wrong = wrong + (q2_1 gt half)" in checks
     # 0x00FF read in cycle 3: bit 8 must be low
-    assert "let errors = errors + (q3_8 gt half)" in checks
+    assert "let wrong = wrong + (q3_8 gt half)" in checks
 
 
 def test_access_uses_only_toggling_bits():

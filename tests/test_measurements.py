@@ -1,0 +1,501 @@
+"""Known-answer runs of the benches' measurement lines in plain ngspice.
+
+Each test feeds the lines that a bench prints its figures with, taken from the generator or from the
+hand-written deck itself, with piecewise-linear sources on the node names those lines use.
+"""
+
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import gen_benches  # noqa: E402
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+EDGE = 0.1e-9
+
+
+def ngspice():
+    path = shutil.which("ngspice")
+    if path is None:
+        pytest.fail("ngspice is not on PATH, so the measurement lines cannot be run")
+    return path
+
+
+def run(deck, tmp_path):
+    """Runs a deck and returns the figures it printed as name = number, and its whole output."""
+    path = tmp_path / "deck.sp"
+    path.write_text(deck)
+    result = subprocess.run([ngspice(), "-b", str(path)], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120)
+    output = result.stdout + result.stderr
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return figures, output
+
+
+class Waves:
+    """Piecewise-linear node voltages and a supply load current for a synthetic deck."""
+
+    def __init__(self, vdd, per):
+        self.vdd, self.per = vdd, per
+        self.nodes = {}
+        self.load = [(0.0, 0.0)]
+
+    def level(self, node, value):
+        self.nodes[node] = [(0.0, value)]
+
+    def step(self, node, time, value):
+        """Moves a node to a new level with a 0.1 ns ramp centred on time."""
+        points = self.nodes[node]
+        points += [(time - EDGE / 2, points[-1][1]), (time + EDGE / 2, value)]
+
+    def clock(self, rises):
+        """CLK rising through 50 % at each of the given times and falling half a period later."""
+        self.level("clk", 0.0)
+        for rise in rises:
+            self.step("clk", rise, self.vdd)
+            self.step("clk", rise + self.per / 2, 0.0)
+
+    def pulse(self, start, width, current):
+        """A square supply load current, with 1 ps edges so that its charge is current times width."""
+        self.load += [(start - 1e-12, 0.0), (start, current), (start + width, current),
+                      (start + width + 1e-12, 0.0)]
+
+    def sources(self):
+        lines = []
+        for index, (node, points) in enumerate(sorted(self.nodes.items())):
+            wave = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+            lines.append(f"vwave{index} {node} 0 pwl({wave})")
+        wave = " ".join(f"{time:.6g} {value:.6g}" for time, value in self.load)
+        lines += ["vdd vdd 0 {vdd}", f"iload vdd 0 pwl({wave})"]
+        return lines
+
+
+def generated_deck(waves, program, control, extra, stop):
+    """A synthetic deck around a generated bench's own saves and measurement lines."""
+    return "\n".join([
+        "synthetic waveforms for the generated measurements",
+        f".param vdd = {waves.vdd}", f".param per = {waves.per}",
+        ".csparam per = {per}", ".csparam vdd = {vdd}",
+        *waves.sources(),
+        *gen_benches.saves(program, extra),
+        f".tran 10p {stop:.6g}",
+        ".control", "run", *control.lines, ".endc", ".end", ""])
+
+
+def bits(word):
+    return gen_benches.bits(word)
+
+
+# read bench: idle, read of row 0, read of row 15, idle; 10 ns cycles at 1.8 V
+VDD = 1.8
+PER = 10e-9
+TCLK = 2.5 * PER
+BEFORE = gen_benches.READ_WORD ^ gen_benches.FULL
+AFTER = gen_benches.READ_WORD
+
+
+def read_waves(delays=None, last=None, stuck=(), se_end=4.0e-9, pch_end=4.3e-9, bitlines=None):
+    """Waveforms of the read of row 15: each toggling Q crosses delays[bit] after the edge."""
+    waves = Waves(VDD, PER)
+    waves.clock([0.5 * PER, 1.5 * PER, TCLK, 3.5 * PER])
+    delays = delays or {}
+    for bit, (old, new) in enumerate(zip(bits(BEFORE), bits(AFTER))):
+        node = f"q{bit}"
+        waves.level(node, VDD * old)
+        if bit in stuck:
+            continue
+        waves.step(node, TCLK + delays.get(bit, 2.0e-9), VDD * new)
+        for extra, value in (last or {}).get(bit, []):
+            waves.step(node, TCLK + extra, VDD * value)
+    waves.level("xdut.se", 0.0)
+    waves.step("xdut.se", TCLK + 2.0e-9, VDD)
+    waves.step("xdut.se", TCLK + se_end, 0.0)
+    waves.level("xdut.pch_b", 0.0)
+    waves.step("xdut.pch_b", TCLK + 0.5e-9, VDD)
+    waves.step("xdut.pch_b", TCLK + pch_end, 0.0)
+    bitlines = bitlines or {}
+    for bit in range(gen_benches.WIDTH):
+        high, low = bitlines.get(bit, (VDD, VDD - 0.3))
+        one = (AFTER >> bit) & 1
+        waves.level(f"xdut.bl{bit}", VDD)
+        waves.level(f"xdut.blb{bit}", VDD)
+        waves.step(f"xdut.bl{bit}", TCLK + 1.0e-9, high if one else low)
+        waves.step(f"xdut.blb{bit}", TCLK + 1.0e-9, low if one else high)
+    return waves
+
+
+def read_figures(tmp_path, waves):
+    program, control, extra = gen_benches.read_bench()
+    figures, output = run(generated_deck(waves, program, control, extra, 4 * PER), tmp_path)
+    return figures, output
+
+
+def test_access_is_the_latest_bit_in_either_order(tmp_path):
+    early, late = read_figures(tmp_path, read_waves({3: 3.0e-9, 12: 2.5e-9}))[0], None
+    late = read_figures(tmp_path, read_waves({3: 2.5e-9, 12: 3.0e-9}))[0]
+    assert early["access_ns"] == pytest.approx(3.0, abs=0.01)
+    assert late["access_ns"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_access_counts_from_the_last_crossing_before_the_strobe(tmp_path):
+    # bit 5 crosses at 1 ns, comes back at 1.5 ns and crosses for good at 3.5 ns; bit 9 moves again only
+    # after the next cycle's sample point
+    new5, new9 = bits(AFTER)[5], bits(AFTER)[9]
+    waves = read_waves({5: 1.0e-9}, last={5: [(1.5e-9, 1 - new5), (3.5e-9, new5)],
+                                          9: [(9.8e-9, 1 - new9)]})
+    figures = read_figures(tmp_path, waves)[0]
+    assert figures["access_ns"] == pytest.approx(3.5, abs=0.01)
+
+
+def test_access_without_a_crossing_prints_no_figure(tmp_path):
+    figures, output = read_figures(tmp_path, read_waves(stuck=(7,)))
+    assert "access_ns" not in figures
+    assert "access_ns not measured" in output
+    # the stuck bit also reads back wrong
+    assert figures["errors"] == 1
+
+
+def test_reads_without_errors(tmp_path):
+    figures = read_figures(tmp_path, read_waves())[0]
+    assert figures["errors"] == 0
+
+
+def test_access_end_is_the_later_of_se_and_precharge(tmp_path):
+    first = read_figures(tmp_path, read_waves(se_end=4.0e-9, pch_end=4.3e-9))[0]
+    second = read_figures(tmp_path, read_waves(se_end=4.3e-9, pch_end=4.0e-9))[0]
+    assert first["access_end_ns"] == pytest.approx(4.3, abs=0.01)
+    assert second["access_end_ns"] == pytest.approx(4.3, abs=0.01)
+
+
+def test_split_is_the_smallest_and_swing_the_largest(tmp_path):
+    for small, deep in ((2, 13), (13, 2)):
+        bitlines = {small: (VDD - 0.02, VDD - 0.1), deep: (VDD, VDD - 0.45)}
+        figures = read_figures(tmp_path, read_waves(bitlines=bitlines))[0]
+        assert figures["split_mv"] == pytest.approx(80, abs=1)
+        assert figures["swing_mv"] == pytest.approx(450, abs=1)
+
+
+def test_split_of_the_wrong_sign_is_negative(tmp_path):
+    figures = read_figures(tmp_path, read_waves(bitlines={6: (VDD - 0.25, VDD - 0.2)}))[0]
+    assert figures["split_mv"] == pytest.approx(-50, abs=1)
+
+
+def test_read_energy_holds_the_whole_cycle_of_the_read(tmp_path):
+    waves = read_waves()
+    # counted: after the read's own input change, and after its edge
+    waves.pulse(2.2 * PER, 1e-9, 1e-3)
+    waves.pulse(2.6 * PER, 1e-9, 2e-3)
+    # left out: before the input change, and in the next cycle
+    waves.pulse(2.0 * PER, 0.5e-9, 5e-3)
+    waves.pulse(3.15 * PER, 1e-9, 5e-3)
+    figures = read_figures(tmp_path, waves)[0]
+    assert figures["read_pj"] == pytest.approx(3e-12 * VDD * 1e12, rel=0.01)
+
+
+def test_read_energy_without_a_supply_current_prints_no_figure(tmp_path):
+    program, control, extra = gen_benches.read_bench()
+    deck = generated_deck(read_waves(), program, control, extra, 4 * PER)
+    # the supply is left out of the saved vectors
+    deck = deck.replace(".save v(clk) i(vdd) ", ".save v(clk) ")
+    figures, output = run(deck, tmp_path)
+    assert "read_pj" not in figures
+    assert "access_ns" in figures
+
+
+# write bench: idle, write of row 15, idle; 50 ns cycles at 1.2 V
+WVDD = 1.2
+WPER = 50e-9
+WCLK = 1.5 * WPER
+
+
+def write_waves(rise=None, fall=None, wl_low=5.0e-9, high=None, low=None, moved=0.0):
+    """Waveforms of the write of row 15: each cell's rising node reaches 90 % at rise[column]."""
+    waves = Waves(WVDD, WPER)
+    waves.clock([0.5 * WPER, WCLK, 2.5 * WPER])
+    word = gen_benches.READ_WORD
+    rise, fall = rise or {}, fall or {}
+    for column, one in enumerate(bits(word)):
+        cell = f"xdut.xarray.xr15c{column}"
+        rising, falling = (f"{cell}_q", f"{cell}_qb") if one else (f"{cell}_qb", f"{cell}_q")
+        waves.level(rising, 0.0)
+        waves.level(falling, WVDD)
+        # ramps of 0.4 ns from rail to rail, placed so that 90 % and 10 % fall on the given times
+        waves.nodes[rising] += [(WCLK + rise.get(column, 3.0e-9) - 0.36e-9, 0.0),
+                                (WCLK + rise.get(column, 3.0e-9) + 0.04e-9, WVDD)]
+        waves.nodes[falling] += [(WCLK + fall.get(column, 2.0e-9) - 0.36e-9, WVDD),
+                                 (WCLK + fall.get(column, 2.0e-9) + 0.04e-9, 0.0)]
+    # WL15 falls from 1.2 V to 0 V in 1 ns, so it is down to 10 % 0.9 ns after it starts to fall
+    waves.nodes["xdut.wl15"] = [(0.0, 0.0), (WCLK + 1e-9, 0.0), (WCLK + 1.2e-9, WVDD),
+                                (WCLK + wl_low - 0.9e-9, WVDD), (WCLK + wl_low + 0.1e-9, 0.0)]
+    high, low = high or {}, low or {}
+    for bit, one in enumerate(bits(word)):
+        driven_high, driven_low = (f"xdut.bl{bit}", f"xdut.blb{bit}") if one else (f"xdut.blb{bit}", f"xdut.bl{bit}")
+        waves.level(driven_high, WVDD)
+        waves.step(driven_high, WCLK + 1.5e-9, WVDD - high.get(bit, 0.02))
+        waves.level(driven_low, WVDD)
+        waves.step(driven_low, WCLK + 1.5e-9, low.get(bit, 0.03))
+        if moved:
+            # the drive lets go between WL at 50 % and WL at 10 %
+            waves.step(driven_low, WCLK + wl_low - 0.3e-9, moved)
+    return waves
+
+
+def write_figures(tmp_path, waves):
+    program, control, extra = gen_benches.write_bench()
+    return run(generated_deck(waves, program, control, extra, 3 * WPER), tmp_path)
+
+
+def test_write_time_is_the_latest_node_in_either_order(tmp_path):
+    first = write_figures(tmp_path, write_waves(rise={4: 4.2e-9}, fall={11: 3.6e-9}))[0]
+    second = write_figures(tmp_path, write_waves(rise={11: 4.2e-9}, fall={4: 3.6e-9}))[0]
+    third = write_figures(tmp_path, write_waves(rise={4: 3.4e-9}, fall={11: 3.9e-9}))[0]
+    assert first["write_ns"] == pytest.approx(4.2, abs=0.01)
+    assert second["write_ns"] == pytest.approx(4.2, abs=0.01)
+    assert third["write_ns"] == pytest.approx(3.9, abs=0.01)
+
+
+def test_write_time_of_a_cell_that_never_flips_prints_no_figure(tmp_path):
+    waves = write_waves()
+    waves.level("xdut.xarray.xr15c6_q", 0.0)
+    waves.level("xdut.xarray.xr15c6_qb", WVDD)
+    figures, output = write_figures(tmp_path, waves)
+    assert "write_ns" not in figures
+    assert "write_ns not measured" in output
+    assert "write_pj" in figures
+
+
+def test_bitline_fight_is_the_worst_line_in_either_order(tmp_path):
+    first = write_figures(tmp_path, write_waves(high={3: 0.07}, low={9: 0.05}))[0]
+    second = write_figures(tmp_path, write_waves(high={9: 0.05}, low={3: 0.07}))[0]
+    assert first["bl_fight_mv"] == pytest.approx(70, abs=1)
+    assert second["bl_fight_mv"] == pytest.approx(70, abs=1)
+
+
+def test_bitline_fight_is_taken_once_the_word_line_is_low(tmp_path):
+    figures = write_figures(tmp_path, write_waves(moved=0.6))[0]
+    assert figures["bl_fight_mv"] == pytest.approx(600, abs=5)
+
+
+def test_write_energy_and_peak_current(tmp_path):
+    for first, second in ((3e-3, 7e-3), (7e-3, 3e-3)):
+        waves = write_waves()
+        waves.pulse(1.2 * WPER, 2e-9, first)
+        waves.pulse(1.6 * WPER, 1e-9, second)
+        # the next cycle's current is neither counted nor the peak
+        waves.pulse(2.2 * WPER, 1e-9, 12e-3)
+        figures = write_figures(tmp_path, waves)[0]
+        charge = first * 2e-9 + second * 1e-9
+        assert figures["write_pj"] == pytest.approx(charge * WVDD * 1e12, rel=0.01)
+        assert figures["peak_ma"] == pytest.approx(7.0, rel=0.01)
+
+
+def test_standby_current_a_bit(tmp_path):
+    program, control, extra = gen_benches.standby_bench()
+    waves = Waves(WVDD, WPER)
+    waves.clock([(cycle + 0.5) * WPER for cycle in range(4)])
+    waves.pulse(1e-9, 4 * WPER - 2e-9, 25.6e-9)
+    # a clock-edge spike at the end of the window is left out
+    waves.pulse(3.49 * WPER, 0.2e-9, 1e-3)
+    figures = run(generated_deck(waves, program, control, extra, 4 * WPER), tmp_path)[0]
+    assert figures["standby_pa"] == pytest.approx(100, rel=0.01)
+
+
+def test_checkerboard_fight_takes_the_worse_of_its_two_writes(tmp_path):
+    program, control, extra = gen_benches.checkerboard_bench()
+    for worse in (1, 2):
+        waves = Waves(WVDD, WPER)
+        waves.clock([(cycle + 0.5) * WPER for cycle in range(len(program.cycles))])
+        for index in (1, 2):
+            cycle = program.cycles[index]
+            edge = (index + 0.5) * WPER
+            waves.nodes[f"xdut.wl{cycle.row}"] = [(0.0, 0.0), (edge + 1e-9, 0.0), (edge + 1.2e-9, WVDD),
+                                                   (edge + 4e-9, WVDD), (edge + 5e-9, 0.0)]
+        for bit in range(gen_benches.WIDTH):
+            for name in (f"xdut.bl{bit}", f"xdut.blb{bit}"):
+                waves.level(name, WVDD)
+        for index in (1, 2):
+            edge = (index + 0.5) * WPER
+            off = 0.08 if index == worse else 0.03
+            for bit, one in enumerate(bits(program.cycles[index].word)):
+                high, low = (f"xdut.bl{bit}", f"xdut.blb{bit}") if one else (f"xdut.blb{bit}", f"xdut.bl{bit}")
+                waves.step(high, edge + 1.5e-9, WVDD - off)
+                waves.step(low, edge + 1.5e-9, off / 2)
+                waves.step(high, edge + 6e-9, WVDD)
+                waves.step(low, edge + 6e-9, WVDD)
+        for bit in range(gen_benches.WIDTH):
+            waves.level(f"q{bit}", 0.0)
+        stop = len(program.cycles) * WPER
+        figures = run(generated_deck(waves, program, control, extra, stop), tmp_path)[0]
+        assert figures["bl_fight_mv"] == pytest.approx(80, abs=1)
+
+
+# hand-written decks: their own .control lines after run, on synthetic waveforms
+
+def control_lines(deck):
+    """The measurement lines that follow run in a deck's .control block."""
+    lines = (ROOT / "benches" / deck).read_text().splitlines()
+    start = lines.index(".control")
+    end = lines.index(".endc")
+    block = lines[start + 1:end]
+    return block[block.index("run") + 1:]
+
+
+def param_lines(deck, names):
+    text = (ROOT / "benches" / deck).read_text()
+    return [line for line in text.splitlines() if re.match(rf"\.(cs)?param ({'|'.join(names)}) ", line)]
+
+
+def ramp():
+    """The bench's own ramp start and end, in seconds."""
+    values = {}
+    for line in param_lines("write_margin.sp", ["ramp_start", "ramp_time", "ramp_end"]):
+        name, expression = line.split()[1], line.split("=", 1)[1].strip().strip("{}")
+        for known, number in values.items():
+            expression = re.sub(rf"\b{known}\b", repr(number), expression)
+        values[name] = eval(re.sub(r"(\d)n\b", r"\1e-9", expression))
+    return values["ramp_start"], values["ramp_end"]
+
+
+def margin_deck(columns, vdd=1.2, word_line=None):
+    """Row 15 cells on synthetic waveforms; columns[c] lists (time, q) corners, with qb = vdd - q.
+
+    Column 0 is written to 1 and columns 1 to 15 to 0, as in the bench. The word line ramps straight
+    from 0 at the ramp start to the supply at the ramp end unless word_line gives its (time, fraction)
+    corners.
+    """
+    start, end = ramp()
+    word_line = word_line or [(0.0, 0.0), (start, 0.0), (end, 1.0)]
+    lines = ["synthetic waveforms for the write margin", f".param vdd = {vdd}",
+             *param_lines("write_margin.sp", ["ramp_start", "ramp_time", "ramp_end"]),
+             "vdd vdd 0 {vdd}", "vblb0 blb0 0 0.05",
+             "vwl wl15 0 pwl(" + " ".join(f"{time:.6g} {vdd * value:.6g}" for time, value in word_line) + ")"]
+    for column in range(16):
+        points = columns[column]
+        q = " ".join(f"{time:.6g} {vdd * value:.6g}" for time, value in points)
+        qb = " ".join(f"{time:.6g} {vdd * (1 - value):.6g}" for time, value in points)
+        lines += [f"vq{column} xa.xr15c{column}_q 0 pwl({q})", f"vqb{column} xa.xr15c{column}_qb 0 pwl({qb})"]
+    lines += [f".tran 0.1n {end:.6g}", ".control", "save all", "run",
+              *control_lines("write_margin.sp"), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def flipping(flips, held=()):
+    """Each cell holds its old value and flips at flips[column]; a held column never flips."""
+    columns = {}
+    for column in range(16):
+        old, new = (0, 1) if column == 0 else (1, 0)
+        flip = flips[column]
+        columns[column] = [(0.0, old)] if column in held else [(0.0, old), (flip - 0.5e-9, old),
+                                                                (flip + 0.5e-9, new)]
+    return columns
+
+
+def test_write_margin_from_the_latest_flip_in_either_order(tmp_path):
+    start, end = ramp()
+    length = end - start
+    # the later flip, at 75 % of the ramp, sets the trip at 0.9 V, 300 mV below the 1.2 V supply
+    for late, other in ((0, 9), (9, 0)):
+        flips = {column: start + 0.6 * length for column in range(16)}
+        flips[late] = start + 0.75 * length
+        flips[other] = start + 0.65 * length
+        figures, output = run(margin_deck(flipping(flips)), tmp_path)
+        assert figures["margin_mv"] == pytest.approx(300, abs=1), output
+
+
+def test_write_margin_follows_the_supply(tmp_path):
+    start, end = ramp()
+    length = end - start
+    flips = {column: start + 0.5 * length for column in range(16)}
+    figures = run(margin_deck(flipping(flips), vdd=1.4), tmp_path)[0]
+    assert figures["margin_mv"] == pytest.approx(700, abs=1)
+
+
+def test_write_margin_is_read_from_the_word_line_level(tmp_path):
+    start, end = ramp()
+    # the word line steps to half the supply and then ramps to it, as in the bench; the latest flip,
+    # halfway along the slow part, is at 0.75 of the supply
+    knee = start + 5e-9
+    flips = {column: knee + 0.4 * (end - knee) for column in range(16)}
+    flips[6] = knee + 0.5 * (end - knee)
+    word_line = [(0.0, 0.0), (start, 0.0), (knee, 0.5), (end, 1.0)]
+    figures = run(margin_deck(flipping(flips), word_line=word_line), tmp_path)[0]
+    assert figures["margin_mv"] == pytest.approx(300, abs=1)
+
+
+def test_write_margin_fails_a_cell_already_written_before_the_ramp(tmp_path):
+    start, end = ramp()
+    length = end - start
+    flips = {column: start + 0.6 * length for column in range(16)}
+    for column in (0, 12):
+        columns = flipping(flips)
+        new = columns[column][-1][1]
+        columns[column] = [(0.0, new)]
+        figures, output = run(margin_deck(columns), tmp_path)
+        assert "margin_mv" not in figures
+        assert "new state before the word line rose" in output
+
+
+def test_write_margin_ignores_a_flip_before_the_ramp_starts(tmp_path):
+    start, end = ramp()
+    length = end - start
+    flips = {column: start + 0.6 * length for column in range(16)}
+    columns = flipping(flips, held=(4,))
+    # column 4 swings through the crossing during start-up and settles back before the ramp
+    columns[4] = [(0.0, 1), (start / 4, 1), (start / 2, 0), (3 * start / 4, 1)]
+    figures, output = run(margin_deck(columns), tmp_path)
+    assert "margin_mv" not in figures
+    assert "did not flip" in output
+
+
+def test_write_margin_of_a_cell_that_never_flips_prints_no_figure(tmp_path):
+    start, end = ramp()
+    length = end - start
+    flips = {column: start + 0.6 * length for column in range(16)}
+    figures, output = run(margin_deck(flipping(flips, held=(15,))), tmp_path)
+    assert "margin_mv" not in figures
+    assert "did not flip" in output
+
+
+def test_write_margin_without_a_cell_node_prints_no_figure(tmp_path):
+    start, end = ramp()
+    length = end - start
+    flips = {column: start + 0.6 * length for column in range(16)}
+    deck = margin_deck(flipping(flips)).replace("vqb7 xa.xr15c7_qb", "vqb7 xa.xr15c7_qbar")
+    figures, output = run(deck, tmp_path)
+    assert "margin_mv" not in figures
+
+
+def leakage_deck(current, source="varray"):
+    return "\n".join(["synthetic array ground current", ".param vdd = 1.4", f"{source} array_ground 0 0",
+                      f"iarray 0 array_ground {current}", f".save i({source})", ".tran 1n 200n",
+                      ".control", "run", *control_lines("leakage.sp"), ".endc", ".end", ""])
+
+
+def test_leakage_a_bit(tmp_path):
+    figures = run(leakage_deck("dc 25.6n"), tmp_path)[0]
+    assert figures["per_bit_pa"] == pytest.approx(100, rel=0.001)
+
+
+def test_leakage_takes_the_late_window(tmp_path):
+    # a settling current that has died out by 150 ns is left out
+    figures = run(leakage_deck("pwl(0 1u 140n 1u 141n 25.6n)"), tmp_path)[0]
+    assert figures["per_bit_pa"] == pytest.approx(100, rel=0.001)
+
+
+def test_leakage_without_the_ground_current_prints_no_figure(tmp_path):
+    figures, output = run(leakage_deck("dc 25.6n", source="vground"), tmp_path)
+    assert "per_bit_pa" not in figures

@@ -423,6 +423,8 @@ def checkerboard_bench():
     control = Control(program)
     control.errors()
     control.fight([1, 2])
+    control.energy(1, "write_pj")
+    control.peak_current(1, "peak_ma")
     extra = ["v(xdut.wl5)", "v(xdut.wl6)"] + column_nodes("bl") + column_nodes("blb")
     return program, control, extra
 

@@ -225,6 +225,106 @@ meas tran qb15_start find v(xa.xr15c15_qb) at=$&ramp_start
 let unread = unread + (q15_start eq -1e30) + (qb15_start eq -1e30)
 let early = early + (q15_start lt qb15_start)
 
+* and each must be in its new state at the ramp end, so that a cell that flips back is not
+* taken as written
+let unwritten = 0
+let q0_end = -1e30
+let qb0_end = -1e30
+meas tran q0_end find v(xa.xr15c0_q) at=$&ramp_end
+meas tran qb0_end find v(xa.xr15c0_qb) at=$&ramp_end
+let unread = unread + (q0_end eq -1e30) + (qb0_end eq -1e30)
+let unwritten = unwritten + (q0_end lt qb0_end)
+let q1_end = -1e30
+let qb1_end = -1e30
+meas tran q1_end find v(xa.xr15c1_q) at=$&ramp_end
+meas tran qb1_end find v(xa.xr15c1_qb) at=$&ramp_end
+let unread = unread + (q1_end eq -1e30) + (qb1_end eq -1e30)
+let unwritten = unwritten + (q1_end gt qb1_end)
+let q2_end = -1e30
+let qb2_end = -1e30
+meas tran q2_end find v(xa.xr15c2_q) at=$&ramp_end
+meas tran qb2_end find v(xa.xr15c2_qb) at=$&ramp_end
+let unread = unread + (q2_end eq -1e30) + (qb2_end eq -1e30)
+let unwritten = unwritten + (q2_end gt qb2_end)
+let q3_end = -1e30
+let qb3_end = -1e30
+meas tran q3_end find v(xa.xr15c3_q) at=$&ramp_end
+meas tran qb3_end find v(xa.xr15c3_qb) at=$&ramp_end
+let unread = unread + (q3_end eq -1e30) + (qb3_end eq -1e30)
+let unwritten = unwritten + (q3_end gt qb3_end)
+let q4_end = -1e30
+let qb4_end = -1e30
+meas tran q4_end find v(xa.xr15c4_q) at=$&ramp_end
+meas tran qb4_end find v(xa.xr15c4_qb) at=$&ramp_end
+let unread = unread + (q4_end eq -1e30) + (qb4_end eq -1e30)
+let unwritten = unwritten + (q4_end gt qb4_end)
+let q5_end = -1e30
+let qb5_end = -1e30
+meas tran q5_end find v(xa.xr15c5_q) at=$&ramp_end
+meas tran qb5_end find v(xa.xr15c5_qb) at=$&ramp_end
+let unread = unread + (q5_end eq -1e30) + (qb5_end eq -1e30)
+let unwritten = unwritten + (q5_end gt qb5_end)
+let q6_end = -1e30
+let qb6_end = -1e30
+meas tran q6_end find v(xa.xr15c6_q) at=$&ramp_end
+meas tran qb6_end find v(xa.xr15c6_qb) at=$&ramp_end
+let unread = unread + (q6_end eq -1e30) + (qb6_end eq -1e30)
+let unwritten = unwritten + (q6_end gt qb6_end)
+let q7_end = -1e30
+let qb7_end = -1e30
+meas tran q7_end find v(xa.xr15c7_q) at=$&ramp_end
+meas tran qb7_end find v(xa.xr15c7_qb) at=$&ramp_end
+let unread = unread + (q7_end eq -1e30) + (qb7_end eq -1e30)
+let unwritten = unwritten + (q7_end gt qb7_end)
+let q8_end = -1e30
+let qb8_end = -1e30
+meas tran q8_end find v(xa.xr15c8_q) at=$&ramp_end
+meas tran qb8_end find v(xa.xr15c8_qb) at=$&ramp_end
+let unread = unread + (q8_end eq -1e30) + (qb8_end eq -1e30)
+let unwritten = unwritten + (q8_end gt qb8_end)
+let q9_end = -1e30
+let qb9_end = -1e30
+meas tran q9_end find v(xa.xr15c9_q) at=$&ramp_end
+meas tran qb9_end find v(xa.xr15c9_qb) at=$&ramp_end
+let unread = unread + (q9_end eq -1e30) + (qb9_end eq -1e30)
+let unwritten = unwritten + (q9_end gt qb9_end)
+let q10_end = -1e30
+let qb10_end = -1e30
+meas tran q10_end find v(xa.xr15c10_q) at=$&ramp_end
+meas tran qb10_end find v(xa.xr15c10_qb) at=$&ramp_end
+let unread = unread + (q10_end eq -1e30) + (qb10_end eq -1e30)
+let unwritten = unwritten + (q10_end gt qb10_end)
+let q11_end = -1e30
+let qb11_end = -1e30
+meas tran q11_end find v(xa.xr15c11_q) at=$&ramp_end
+meas tran qb11_end find v(xa.xr15c11_qb) at=$&ramp_end
+let unread = unread + (q11_end eq -1e30) + (qb11_end eq -1e30)
+let unwritten = unwritten + (q11_end gt qb11_end)
+let q12_end = -1e30
+let qb12_end = -1e30
+meas tran q12_end find v(xa.xr15c12_q) at=$&ramp_end
+meas tran qb12_end find v(xa.xr15c12_qb) at=$&ramp_end
+let unread = unread + (q12_end eq -1e30) + (qb12_end eq -1e30)
+let unwritten = unwritten + (q12_end gt qb12_end)
+let q13_end = -1e30
+let qb13_end = -1e30
+meas tran q13_end find v(xa.xr15c13_q) at=$&ramp_end
+meas tran qb13_end find v(xa.xr15c13_qb) at=$&ramp_end
+let unread = unread + (q13_end eq -1e30) + (qb13_end eq -1e30)
+let unwritten = unwritten + (q13_end gt qb13_end)
+let q14_end = -1e30
+let qb14_end = -1e30
+meas tran q14_end find v(xa.xr15c14_q) at=$&ramp_end
+meas tran qb14_end find v(xa.xr15c14_qb) at=$&ramp_end
+let unread = unread + (q14_end eq -1e30) + (qb14_end eq -1e30)
+let unwritten = unwritten + (q14_end gt qb14_end)
+let q15_end = -1e30
+let qb15_end = -1e30
+meas tran q15_end find v(xa.xr15c15_q) at=$&ramp_end
+meas tran qb15_end find v(xa.xr15c15_qb) at=$&ramp_end
+let unread = unread + (q15_end eq -1e30) + (qb15_end eq -1e30)
+let unwritten = unwritten + (q15_end gt qb15_end)
+
 * flip of each written cell, where its nodes cross after the ramp starts
 * a failed meas keeps its old value, so each starts past the ramp end and a cell that never
 * flips leaves the figure unprinted
@@ -263,15 +363,18 @@ meas tran flip15 when v(xa.xr15c15_q)=v(xa.xr15c15_qb) cross=1 td=$&ramp_start
 compose flips values $&flip0 $&flip1 $&flip2 $&flip3 $&flip4 $&flip5 $&flip6 $&flip7 $&flip8 $&flip9 $&flip10 $&flip11 $&flip12 $&flip13 $&flip14 $&flip15
 let worst = vecmax(flips)
 if unread gt 0
-  echo "a written cell's state at the ramp start was not measured"
+  echo "a written cell's state at the ramp start or end was not measured"
 end
 if early gt 0
   echo "a written cell was in its new state before the word line rose"
 end
+if unwritten gt 0
+  echo "a written cell was back in its old state at the ramp end"
+end
 if worst ge ramp_end
   echo "a written cell did not flip"
 end
-let faults = unread + early
+let faults = unread + early + unwritten
 if faults eq 0
   if worst lt ramp_end
     let wl_trip = -1e30

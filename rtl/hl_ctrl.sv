@@ -21,6 +21,7 @@ module hl_ctrl (
   localparam int FAST_SENSE_DELAY    = 11;
   localparam int FAST_SENSE_WIDTH    = 6;
   localparam int FAST_WRITE_PULSE    = 18;
+  localparam int FAST_DRIVE_HOLD     = 2;
   localparam int FAST_WRITE_RECOVERY = 4;
 
   // chain stages between taps, low-power section
@@ -28,6 +29,7 @@ module hl_ctrl (
   localparam int SLOW_SENSE_DELAY    = 8;
   localparam int SLOW_SENSE_WIDTH    = 8;
   localparam int SLOW_WRITE_PULSE    = 12;
+  localparam int SLOW_DRIVE_HOLD     = 2;
   localparam int SLOW_WRITE_RECOVERY = 4;
 
   // tap positions
@@ -48,7 +50,7 @@ module hl_ctrl (
   logic [FAST_LENGTH:0] fast_chain;
   logic [SLOW_LENGTH:0] slow_chain;
   logic sense_start, read_end;
-  logic write_pulse_end, write_end;
+  logic write_pulse_end, drive_end, write_end;
   logic read_stop, data_gate_n;
 
   // clock buffer
@@ -100,14 +102,17 @@ module hl_ctrl (
   assign write_end       = fast_chain[FAST_WRITE_END + FAST_WRITE_RECOVERY]
                          | slow_chain[SLOW_WRITE_END + SLOW_WRITE_RECOVERY];
 
-  // The tap gates that time SE and the end of a write are kept, so that synthesis cannot trade them
-  // for weaker ones and shift those edges.
+  // The tap gates that time SE and the ends of WL and of the bitline drive are kept, so that
+  // synthesis cannot trade them for weaker ones and shift those edges.
   (* keep, dont_touch = "true" *)
   sky130_fd_sc_hd__or2_2 sense_start_gate (.A(fast_chain[FAST_SENSE_START]), .B(slow_chain[SLOW_SENSE_START]),
                                            .X(sense_start));
   (* keep, dont_touch = "true" *)
   sky130_fd_sc_hd__or2_2 write_pulse_end_gate (.A(fast_chain[FAST_WRITE_END]), .B(slow_chain[SLOW_WRITE_END]),
                                                .X(write_pulse_end));
+  (* keep, dont_touch = "true" *)
+  sky130_fd_sc_hd__or2_2 drive_end_gate (.A(fast_chain[FAST_WRITE_END + FAST_DRIVE_HOLD]),
+                                         .B(slow_chain[SLOW_WRITE_END + SLOW_DRIVE_HOLD]), .X(drive_end));
 
   assign sequence_end = we_q ? write_end : read_end;
 
@@ -128,11 +133,11 @@ module hl_ctrl (
   // the word line rises with WDEN, because the drivers pull a bitline down faster than the cell flips
   (* keep, dont_touch = "true" *)
   sky130_fd_sc_hd__and3b_4 wlen_w_driver (.A_N(write_pulse_end), .B(go), .C(we_q), .X(WLEN_W));
-  // WDEN ends at the word line's own tap, because every unselected row ground bridges the driven
-  // bitlines for as long as it is high. The write drivers let go two stages after WDEN, as the row
-  // driver lowers WL two stages after WLEN_W, so the bitlines are still driven as WL falls.
+  // Every unselected row ground bridges the driven bitlines for as long as WDEN is high, so the
+  // drive ends DRIVE_HOLD stages after the word line's tap. Ended at that tap itself, the drivers let
+  // go while the selected WL was still above 10 % and a bitline drifted 112 mV off its rail at ff_hot.
   (* keep, dont_touch = "true" *)
-  sky130_fd_sc_hd__and3b_4 wden_driver (.A_N(write_pulse_end), .B(go), .C(we_q), .X(WDEN));
+  sky130_fd_sc_hd__and3b_4 wden_driver (.A_N(drive_end), .B(go), .C(we_q), .X(WDEN));
   (* keep, dont_touch = "true" *)
   sky130_fd_sc_hd__and3b_4 se_driver (.A_N(we_q), .B(go), .C(sense_start), .X(SE));
 

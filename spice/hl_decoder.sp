@@ -46,11 +46,11 @@ XNSB SEL PHB VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 p
 
 * WL driver
 * WLEN_W sits at the top of the stack because it arrives last
-XPWA WLB SEL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ends the pulse through the inverter
-XPWB WLB WLEN_W VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ends the pulse through the inverter
-XNWA WLB WLEN_W NW VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two in series drive the 4 um pull-up
-XNWB NW SEL VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two in series
-XPWL WL WLB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 access gates and wire, about 50 fF
+XPWA WLB SEL VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ ends the pulse through the inverter, which drives the 10 um pull-up
+XPWB WLB WLEN_W VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ ends the pulse through the inverter, which drives the 10 um pull-up
+XNWA WLB WLEN_W NW VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two in series drive the 10 um pull-up
+XNWB NW SEL VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two in series
+XPWL WL WLB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 32 access gates, wire and the pull of the falling bitlines; 4 um took 1.3 ns from 10 to 50 % at sf_cold, 1.2 V
 XNWL WL WLB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds WL low against coupling from the bitlines
 
 * read enable

@@ -13,6 +13,7 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import gen_benches  # noqa: E402
@@ -100,6 +101,12 @@ def bits(word):
     return gen_benches.bits(word)
 
 
+def case_wave(name):
+    """(time, value) corners from a waveform in tests/cases/, one pair a line after its comments."""
+    lines = (CASES / name).read_text().splitlines()
+    return [tuple(float(field) for field in line.split()) for line in lines if line and not line.startswith("*")]
+
+
 # read bench: idle, read of row 0, read of row 15, idle; 10 ns cycles at 1.8 V
 VDD = 1.8
 PER = 10e-9
@@ -172,6 +179,21 @@ def test_access_without_a_crossing_prints_no_figure(tmp_path):
 def test_reads_without_errors(tmp_path):
     figures = read_figures(tmp_path, read_waves())[0]
     assert figures["errors"] == 0
+
+
+def test_errors_count_wrong_bits_of_either_value(tmp_path):
+    # bit 2 of the read word is 1 and bit 0 is 0, and each is left at its old value
+    assert bits(AFTER)[2] == 1 and bits(AFTER)[0] == 0
+    figures = read_figures(tmp_path, read_waves(stuck=(0, 2)))[0]
+    assert figures["errors"] == 2
+
+
+def test_access_with_a_garbled_clock_prints_no_figure(tmp_path):
+    waves = read_waves()
+    waves.nodes["clk"] = case_wave("clock_without_edges.pwl")
+    figures, output = read_figures(tmp_path, waves)
+    assert "access_ns" not in figures
+    assert "access_ns not measured" in output
 
 
 def test_access_end_is_the_later_of_se_and_precharge(tmp_path):
@@ -338,9 +360,14 @@ def test_checkerboard_fight_takes_the_worse_of_its_two_writes(tmp_path):
                 waves.step(low, edge + 6e-9, WVDD)
         for bit in range(gen_benches.WIDTH):
             waves.level(f"q{bit}", 0.0)
+        # the first write's cycle draws 2 pC, the second's is not counted
+        waves.pulse(1.3 * WPER, 1e-9, 2e-3)
+        waves.pulse(2.3 * WPER, 1e-9, 9e-3)
         stop = len(program.cycles) * WPER
         figures = run(generated_deck(waves, program, control, extra, stop), tmp_path)[0]
         assert figures["bl_fight_mv"] == pytest.approx(80, abs=1)
+        assert figures["write_pj"] == pytest.approx(2e-12 * WVDD * 1e12, rel=0.01)
+        assert figures["peak_ma"] == pytest.approx(2.0, rel=0.01)
 
 
 # hand-written decks: their own .control lines after run, on synthetic waveforms
@@ -477,6 +504,17 @@ def test_write_margin_without_a_cell_node_prints_no_figure(tmp_path):
     deck = margin_deck(flipping(flips)).replace("vqb7 xa.xr15c7_qb", "vqb7 xa.xr15c7_qbar")
     figures, output = run(deck, tmp_path)
     assert "margin_mv" not in figures
+
+
+def test_write_margin_of_a_cell_that_flips_back_prints_no_figure(tmp_path):
+    start, end = ramp()
+    flips = {column: start + 0.6 * (end - start) for column in range(16)}
+    columns = flipping(flips)
+    columns[3] = [(0.0, 1.0)] + [(start + fraction * (end - start), value)
+                                 for fraction, value in case_wave("cell_flips_back.pwl")]
+    figures, output = run(margin_deck(columns), tmp_path)
+    assert "margin_mv" not in figures
+    assert "back in its old state" in output
 
 
 def leakage_deck(current, source="varray"):

@@ -20,7 +20,7 @@ module hl_ctrl (
   localparam int FAST_READ_PULSE     = 1;
   localparam int FAST_SENSE_DELAY    = 11;
   localparam int FAST_SENSE_WIDTH    = 6;
-  localparam int FAST_WRITE_PULSE    = 18;
+  localparam int FAST_WRITE_PULSE    = 14;
   localparam int FAST_DRIVE_HOLD     = 2;
   localparam int FAST_WRITE_RECOVERY = 4;
 

@@ -57,8 +57,8 @@ Operating conditions
    * - fast
      - 1
      - 1.62 to 1.98 V
-     - 10 ns
-     - 5 ns
+     - 10.5 ns
+     - 5.5 ns
      - 5 ns
    * - low-power
      - 0
@@ -68,9 +68,12 @@ Operating conditions
      - 25 ns
 
 The temperature range is 0 to 70 C. The controller runs exactly one access for each CLK high phase, and its
-capture latches open again when CLK falls, so CLK must stay high until the access has ended. The testbenches
-verify the cycles above at every corner with every input changed 10 % of a cycle after CLK falls and held until
-10 % of a cycle after the next falling edge. Setup and hold times shorter than that were not characterised.
+capture latches open again when CLK falls, so CLK must stay high until the access has ended. The access ends
+(SE and PCH_B back low) within 90 % of the minimum high time at every corner on the extracted array, which the
+project rows access_end_fast and access_end_lp hold. The testbenches clock fast mode at 10 ns with 5 ns high and
+low-power mode at 50 ns with 25 ns high, with every input changed 10 % of a cycle after CLK falls and held until
+10 % of a cycle after the next falling edge. The fast-mode high time is published 0.5 ns longer than the benches
+run it, to leave room for the periphery's wiring, which is still estimated. Setup and hold times shorter than that were not characterised.
 
 SPEED may change only in a cycle with CE low, fast mode may be selected only while VDD is at least 1.62 V, and
 the supply may move only while the macro is idle. Q is undefined after power-up until the first read. One rising

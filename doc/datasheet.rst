@@ -132,9 +132,6 @@ Blocks
    * - hl_array
      - spice/hl_array.sp
      - 16 x 16 cells, typed out by spice/gen_array.py
-   * - hl_array_wires
-     - spice/hl_array_wires.sp
-     - 7.7 fF a bitline, 12.8 fF a WL, 14.4 fF an RWLB, from a 5.0 by 3.0 um cell pitch
    * - hl_precharge
      - spice/hl_precharge.sp
      - two 2/0.15 um PMOS and a 1/0.15 um equaliser

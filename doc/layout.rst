@@ -125,8 +125,8 @@ Extracted line capacitance
 The wiring capacitance of each line is the sum of every extracted capacitor that touches it, to ground or to
 another net, from ``signoff extract signoff/hl_array.toml hl_array`` (build/extracted/hl_array.spice, Magic,
 capacitance only), read by ``python3 layout/line_caps.py build/extracted/hl_array.spice BL BLB WL RWLB``. The
-table gives the largest line of each kind. The estimates are the values of spice/hl_array_wires.sp, which the
-macro no longer places.
+table gives the largest line of each kind beside the estimate that the macro placed on each line before the array
+was drawn, from a 5.0 by 3.0 um cell pitch. The macro benches now simulate the extracted array instead.
 
 .. list-table::
    :header-rows: 1

@@ -128,3 +128,43 @@ spice/hl_bitcell.sp only, no longer reached any simulation. The patch now shorte
 layout/hl_array.py as well, and its build step redraws the array and retypes spice/hl_array.sp, so LVS
 still matches in the faulted copy. There, hold leakage at ff_hot, 1.4 V reads 1132 pA a bit (limit 1000 pA)
 on the extracted array.
+
+Write time at sf_cold on the extracted array
+--------------------------------------------
+
+On the extracted array the write at sf_cold, 1.2 V took 10.89 ns against the 10 ns limit (write bench, commit
+06f5f85). The 4 um word-line pull-up took 1.3 ns to bring WL15 from 10 to 50 %, and the word line stalled near
+0.87 V while the bitlines were pulled down. The pull-up was widened to 10 um at L 0.25 um, with its gate drivers
+scaled to turn it off in time, and the write then took 9.85 ns. The rest of the write time is the cell's own
+pull-up bringing the rising node from about 0.4 V to 90 %.
+
+Bitline fight when the drive ended with the word line
+-----------------------------------------------------
+
+With WDEN ended at the word-line tap itself, the write drivers let go while the selected word line was still
+above 10 %, and the driven bitlines drifted 112 mV off their rails at ff_hot, 1.98 V (checkerboard, commit
+06f5f85), against the 100 mV limit. The drive is now held two chain stages past the word-line tap, which gave
+47 mV. The hold costs about 1.1 pJ a write at tt, 1.2 V.
+
+Systematic offset from the output latch
+---------------------------------------
+
+The output latch loads the amplifier's two outputs unequally, according to the state it holds. With no
+mismatch at ff_hot, 1.98 V the offset was +17.5 mV, and -17.5 mV with the latch's state reversed, against
+0.0005 mV with the latch's inputs tied off. Two inverters on each side now keep the latch's load off the
+deciding nodes, and both states give -0.0025 mV. The sense amplifier's decision in sa_offset is read from the
+deciding nodes for the same reason: read from the outputs, a known +20 mV shift read back as -17.0 mV at tt,
+1.2 V.
+
+Read energy on the extracted array
+----------------------------------
+
+Once the energy window held the read's own address change, a read cost 8.13 pJ at tt, 1.8 V on the extracted
+array, above the 8 pJ limit. Supply currents measured block by block in a copy of the energy deck gave 2.8 pJ
+for the controller, 3.0 pJ for the sense amplifiers, 0.77 pJ for the decoder, 0.74 pJ for the precharge and
+0.77 pJ for the output latches. The PCH_B driver alone took 0.47 pJ, because the precharge was sized for a
+0.5 ns full-swing restore that no cycle needs. The write drivers' drains cost almost nothing on a read, because
+the read buffers remove a fixed charge whatever the bitline capacitance: with the write driver's outputs at a
+quarter of their width the read took 0.07 pJ less and the bitline swung 730 mV. The precharge devices were
+reduced to 0.6 um with a 0.42 um equaliser, which restore a written bitline to 95 % in 1.5 ns at sf_cold,
+1.62 V, and the Q driver to 1.5 and 0.55 um. The read then took 7.78 pJ.

@@ -117,6 +117,39 @@ is low for the read pulse, the selected column's BLB falls while BL stays near V
 high, and Q follows. The dip of both bitlines after SE is the sense amplifier's input pair coupling its falling
 drains into its gates. The precharge restores it before the next cycle.
 
+Array
+-----
+
+The bit-cell array is drawn by layout/hl_array.py and described in doc/layout.rst. Its figures come from the
+drawn layout (the area from signoff's lvs check, the capacitances from Magic's extraction):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Drawn and extracted
+     - Estimate before the layout
+   * - bit cell
+     - 6.82 by 1.58 um, 10.78 um2
+     - 5.0 by 3.0 um
+   * - array, 16 by 16 cells with supply straps
+     - 109.12 by 27.08 um, 2955 um2
+     -
+   * - array area a bit
+     - 11.54 um2
+     -
+   * - bitline wiring
+     - 9.06 fF
+     - 7.7 fF
+   * - word-line wiring
+     - 38.8 fF
+     - 12.8 fF
+   * - row-ground (RWLB) wiring
+     - 26.3 fF
+     - 14.4 fF
+
+The periphery is not drawn yet, and its wire loads are estimated from the array's drawn pitch.
+
 Blocks
 ------
 

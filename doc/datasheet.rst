@@ -167,7 +167,7 @@ Blocks
      - 16 x 16 cells, typed out by spice/gen_array.py
    * - hl_precharge
      - spice/hl_precharge.sp
-     - two 2/0.15 um PMOS and a 1/0.15 um equaliser
+     - two 0.6/0.15 um PMOS and a 0.42/0.15 um equaliser
    * - hl_write_driver
      - spice/hl_write_driver.sp
      - 72/0.15 um PMOS and 20/0.15 um NMOS on each bitline
@@ -176,10 +176,11 @@ Blocks
      - StrongARM latch, input pair 4/0.5 um, tail switched through two inverters after SE
    * - hl_dout_latch
      - spice/hl_dout_latch.sp
-     - NAND set-reset latch and Q inverter
+     - NAND set-reset latch and a 1.5/0.25 and 0.55/0.15 um Q inverter
    * - hl_decoder
      - spice/hl_decoder.sp
-     - NAND2 predecode, NOR2 row select, 24/0.5 um RWLB tail, 6/0.15 um pull-up off while WDEN, 0.42/1 um keeper
+     - NAND2 predecode, NOR2 row select, 10/0.25 um WL pull-up, 24/0.5 um RWLB tail, 6/0.15 um RWLB pull-up off
+       while WDEN, 0.42/1 um keeper
    * - hl_ctrl
      - rtl/hl_ctrl.sv
      - capture latches, start gate, fast and low-power replica chains of inv_1, kept output drivers

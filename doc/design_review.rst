@@ -4,8 +4,9 @@ Design review
 Findings DR1 to DR10 came from reading the plan before design work, with hand calculation against the kit's
 model and Liberty files. Each finding below gives the failing case, its severity, the fix built into the design, and the test or
 run that covers it. Findings R1 and R2 came from a second reading of the plan and the specification and had not
-been simulated when they were filed. The state column gives the figure of the covering rows in the sign-off run recorded in the README, on the
-schematic.
+been simulated when they were filed. Cases R3 to R11 came from the review of the first circuit. The state
+column gives the figure of the covering rows in the sign-off run recorded in the README, with the array
+extracted from its layout.
 
 .. list-table::
    :header-rows: 1
@@ -116,3 +117,82 @@ schematic.
      - checkerboard at every corner and march at tt run back-to-back writes and reads at the shortest
        published cycle, with every input changed 10 % of a cycle after CLK falls.
      - met: 0 errors at every corner
+   * - R3
+     - On the macro's SE edge (an and3b_4 driving 16 amplifiers and the wire, about 0.5 ns at ff_hot, 1.98 V)
+       the tail turned on before the precharge and equaliser devices were off, so their mismatch entered the
+       offset at about 2.5 mV per mV.
+     - Costs margin
+     - A local enable chain in each amplifier releases the precharge and equalisers before the tail turns on,
+       and two inverters on each output keep the output latch's load off the deciding nodes. sa_offset drives
+       the amplifier through the macro's own SE network (the kit driver, the enable loads of the other 15
+       amplifiers, the wire) with the macro's bitline load and common mode, and reads the decision at the end
+       of the SE window.
+     - sa_offset and its offset-sigma rows; tests/test_sense_amp.py reads back a known 20 mV source in series
+       with one input gate, in both signs, and shows a 20 mV source on a precharge gate moving the offset by
+       less than 2 mV.
+     - @R3@
+   * - R4
+     - write_margin left its own worst cell, xr15c0, without an .ic, and in 53 of 124 samples the measured flip
+       came from start-up.
+     - Hides a margin miss
+     - Every cell is preloaded, flips count only after the ramp starts, and a sample whose written cell is
+       already in its new state at the ramp start, or back in its old state at the end, prints no margin.
+     - write_margin with 30 samples at every corner; tests/test_measurements.py runs the bench's measurements
+       on known waveforms, with a flip during start-up, a flip back and a missing node.
+     - @R4@
+   * - R5
+     - The read energy window opened at the CLK edge, after the address had changed, and the row passed at
+       7.93 pJ against 8 pJ.
+     - Hides an energy miss
+     - The window is one whole cycle from the read's own input change. The precharge and the Q driver are
+       sized to the extracted loads, and the sense amplifier was reworked for energy.
+     - read_energy and the project row read_energy_goal (at most 7.2 pJ); the window's test in
+       tests/test_measurements.py.
+     - @R5@
+   * - R6
+     - WDEN stayed high six chain stages after WL fell, and the unselected row grounds bridged driven-high and
+       driven-low bitlines for that time (29.8 pJ at tt, 1.2 V).
+     - Costs energy
+     - The bitline drive ends two chain stages after the word-line tap, the least that keeps the driven
+       bitlines within 100 mV of their rails, and the low-power write pulse is 12 stages (was 16) and the fast
+       one 14 (was 18).
+     - The published rows write_energy_fast, write_energy_lp_sf_cold, write_energy_fast_ff_hot and their peak
+       currents; write_bitlines_lp and write_bitlines_fast.
+     - @R6@
+   * - R7
+     - The offset's mean was left out of the split goals, and the bisection clipped silently at 64 mV.
+     - Hides a function miss
+     - Goals hold every split at or above the offset mean and six sigma at the same corner and supply, for
+       either sign of the mean. The search covers the whole read, and a sample that clips or stays undecided
+       at the end of the SE window prints no offset, which fails its row.
+     - The goals split_margin_*; tests/test_sense_amp.py (a 1 V shift must clip and fail).
+     - @R7@
+   * - R8
+     - Nothing judged read_fast.errors at 1.62 V, and access took the first crossing of Q.
+     - Hides a function miss
+     - Project rows read_errors_fast and read_errors_lp at every corner; access is the last crossing of each
+       toggling Q before the sample point.
+     - read_errors_fast, read_errors_lp; tests/test_measurements.py (a Q that crosses and returns).
+     - @R8@
+   * - R9
+     - The generated measurements had no test with a known answer.
+     - Hides any measurement fault
+     - tests/test_measurements.py runs each measurement in ngspice on small waveforms with known answers,
+       picks of a worst in both orders, and missing or garbled inputs that must print no figure.
+     - tests/test_measurements.py in CI.
+     - @R9@
+   * - R10
+     - The wire estimates did not follow the corner's cap setting, the control lines were estimated at 60 um
+       against a row of about 80 um, and the controller's nets to the decoder and columns carried none.
+     - Hides an access-time miss
+     - The array is extracted from its layout. The periphery's wire estimates are taken from the drawn cell
+       pitch (6.82 by 1.58 um) and scaled by the kit's sw_fox_cap, and the controller's nets carry them.
+     - tests/test_to_spice.py; the access rows at every corner; the wire-load crossings in doc/crossings.rst.
+     - @R10@
+   * - R11
+     - At ss_cold, 1.62 V, SE ended 0.2 to 0.3 ns before CLK fell at the published 5 ns minimum high time.
+     - Breaks function after extraction
+     - The fast-mode minimum CLK high time is published at 5.5 ns, and the end of every access (SE and PCH_B
+       back low) is held within 90 % of the published high time in both modes.
+     - access_end_fast (at most 4.95 ns) and access_end_lp (at most 22.5 ns) at every corner.
+     - @R11@

@@ -9,7 +9,7 @@ sa_offset: sense amplifier offset through the macro's sense-enable network
 * mode follows the supply as in the macro benches (fast mode from 1.5 V)
 .param fast = {vdd >= 1.5 ? 1 : 0}
 * the read starts once the precharge is off, and the sense-start tap fires as it ends
-.param read_start = {fast ? 800p : 2.5n}
+.param read_start = {fast ? 800p : 1n}
 .param read_width = {fast ? 600p : 1.5n}
 .param tap_at = {read_start + read_width}
 .param window_limit = {tap_at + (fast ? 4n : 16n)}
@@ -161,31 +161,36 @@ Cload_release12 LOAD_RELEASE12 0 10f
 Cload_release13 LOAD_RELEASE13 0 10f
 Cload_release14 LOAD_RELEASE14 0 10f
 Cload_release15 LOAD_RELEASE15 0 10f
-Cload_tail1 LOAD_TAIL1 0 1.3f
-Cload_tail2 LOAD_TAIL2 0 1.3f
-Cload_tail3 LOAD_TAIL3 0 1.3f
-Cload_tail4 LOAD_TAIL4 0 1.3f
-Cload_tail5 LOAD_TAIL5 0 1.3f
-Cload_tail6 LOAD_TAIL6 0 1.3f
-Cload_tail7 LOAD_TAIL7 0 1.3f
-Cload_tail8 LOAD_TAIL8 0 1.3f
-Cload_tail9 LOAD_TAIL9 0 1.3f
-Cload_tail10 LOAD_TAIL10 0 1.3f
-Cload_tail11 LOAD_TAIL11 0 1.3f
-Cload_tail12 LOAD_TAIL12 0 1.3f
-Cload_tail13 LOAD_TAIL13 0 1.3f
-Cload_tail14 LOAD_TAIL14 0 1.3f
-Cload_tail15 LOAD_TAIL15 0 1.3f
+Cload_tail1 LOAD_TAIL1 0 2.6f
+Cload_tail2 LOAD_TAIL2 0 2.6f
+Cload_tail3 LOAD_TAIL3 0 2.6f
+Cload_tail4 LOAD_TAIL4 0 2.6f
+Cload_tail5 LOAD_TAIL5 0 2.6f
+Cload_tail6 LOAD_TAIL6 0 2.6f
+Cload_tail7 LOAD_TAIL7 0 2.6f
+Cload_tail8 LOAD_TAIL8 0 2.6f
+Cload_tail9 LOAD_TAIL9 0 2.6f
+Cload_tail10 LOAD_TAIL10 0 2.6f
+Cload_tail11 LOAD_TAIL11 0 2.6f
+Cload_tail12 LOAD_TAIL12 0 2.6f
+Cload_tail13 LOAD_TAIL13 0 2.6f
+Cload_tail14 LOAD_TAIL14 0 2.6f
+Cload_tail15 LOAD_TAIL15 0 2.6f
 
 .control
 set num_threads=1
 save v(se) v(sao) v(saob) v(xsense.decide) v(xsense.decide_b) v(bl) v(blb) v(clk_buf)
 
 * search state, made before the first run so that it outlives each run's plot
-let steps = 10
+* The search stops once the splits on either side of the decision are within a millivolt, and a
+* sample that is not there after the last step prints no offset.
+let steps = 12
 let step = 0
-let low = -1
-let high = 1
+let resolution = 1
+let resolved = 0
+let bracket = 0.6
+let low = -bracket
+let high = bracket
 let low_split = 0
 let high_split = 0
 let middle = 0
@@ -204,7 +209,8 @@ let decide_b_off = 0
 * mV from the offset within which a split may be left undecided at the end of the window
 let dead_band = 5
 
-* bisection on the read drive, from a full read of BL (-1) to a full read of BLB (1)
+* bisection on the read drive, between reads of BL (-1 is a full read) and of BLB (1)
+* The bracket ends at a drive of 0.6. A drive of 0.5 gave 65 mV at fs_hot, 1.2 V, and a larger offset clips.
 * Each end keeps the split that its read gave. The outputs are read where SE falls back through half
 * the supply, the end of the macro's window, or earlier once one output is down at a twentieth of the
 * supply and the other above three quarters, because the latch then holds that state. The side is
@@ -274,12 +280,20 @@ while step < steps
     let low_split = split
   end
   let step = step + 1
+  if low > -bracket & high < bracket & abs(high_split - low_split) <= resolution
+    let resolved = 1
+    break
+  end
 end
 let offset_mv = (low_split + high_split)/2
 
 * a sample that clipped, or left a split undecided away from its offset, prints no offset
-if failed = 0 & (low = -1 | high = 1)
+if failed = 0 & (low = -bracket | high = bracket)
   echo "sa_offset: the offset lies beyond the largest read of the search"
+  let failed = 1
+end
+if failed = 0 & resolved = 0
+  echo "sa_offset: the splits around the decision are still more than $&resolution mV apart"
   let failed = 1
 end
 if failed = 0 & unclear & (abs(unclear_low - offset_mv) > dead_band | abs(unclear_high - offset_mv) > dead_band)

@@ -161,21 +161,21 @@ Cload_release12 LOAD_RELEASE12 0 10f
 Cload_release13 LOAD_RELEASE13 0 10f
 Cload_release14 LOAD_RELEASE14 0 10f
 Cload_release15 LOAD_RELEASE15 0 10f
-Cload_tail1 LOAD_TAIL1 0 2.6f
-Cload_tail2 LOAD_TAIL2 0 2.6f
-Cload_tail3 LOAD_TAIL3 0 2.6f
-Cload_tail4 LOAD_TAIL4 0 2.6f
-Cload_tail5 LOAD_TAIL5 0 2.6f
-Cload_tail6 LOAD_TAIL6 0 2.6f
-Cload_tail7 LOAD_TAIL7 0 2.6f
-Cload_tail8 LOAD_TAIL8 0 2.6f
-Cload_tail9 LOAD_TAIL9 0 2.6f
-Cload_tail10 LOAD_TAIL10 0 2.6f
-Cload_tail11 LOAD_TAIL11 0 2.6f
-Cload_tail12 LOAD_TAIL12 0 2.6f
-Cload_tail13 LOAD_TAIL13 0 2.6f
-Cload_tail14 LOAD_TAIL14 0 2.6f
-Cload_tail15 LOAD_TAIL15 0 2.6f
+Cload_tail1 LOAD_TAIL1 0 1.9f
+Cload_tail2 LOAD_TAIL2 0 1.9f
+Cload_tail3 LOAD_TAIL3 0 1.9f
+Cload_tail4 LOAD_TAIL4 0 1.9f
+Cload_tail5 LOAD_TAIL5 0 1.9f
+Cload_tail6 LOAD_TAIL6 0 1.9f
+Cload_tail7 LOAD_TAIL7 0 1.9f
+Cload_tail8 LOAD_TAIL8 0 1.9f
+Cload_tail9 LOAD_TAIL9 0 1.9f
+Cload_tail10 LOAD_TAIL10 0 1.9f
+Cload_tail11 LOAD_TAIL11 0 1.9f
+Cload_tail12 LOAD_TAIL12 0 1.9f
+Cload_tail13 LOAD_TAIL13 0 1.9f
+Cload_tail14 LOAD_TAIL14 0 1.9f
+Cload_tail15 LOAD_TAIL15 0 1.9f
 
 .control
 set num_threads=1

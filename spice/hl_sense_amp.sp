@@ -4,9 +4,9 @@
 Xenable SE RELEASE SE_TAIL VDD VSS hl_sense_enable
 
 * tail
-* At 0.7 um a weak sample at fs_hot, 1.2 V stayed undecided to the end of the window. Twice that width
-* resolves it, and the tail adds almost no switched capacitance.
-Xtail TAIL SE_TAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* At 0.7 um a weak sample at fs_hot, 1.2 V stayed undecided to the end of the window. A wider tail
+* resolves it but lowers the pair's gain ahead of the latch, which raises the latch's share of the offset.
+Xtail TAIL SE_TAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair
 * 1 um2 a device for about 6 mV of pair offset. Its gate capacitance sets the kickback onto the
@@ -15,10 +15,10 @@ Xin_bl XB BL TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 Xin_blb X BLB TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cross-coupled pair
-Xlatch_nb DECIDE_B DECIDE XB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 um2, its offset divided by the pair's gain
-Xlatch_n DECIDE DECIDE_B X VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 um2, its offset divided by the pair's gain
-Xlatch_pb DECIDE_B DECIDE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.35 um2, only conducts once a side has fallen, and its gate loads the deciding node
-Xlatch_p DECIDE DECIDE_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.35 um2, only conducts once a side has fallen, and its gate loads the deciding node
+Xlatch_nb DECIDE_B DECIDE XB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 um2, because 0.7 of its threshold shift reaches the offset at fs_hot, 1.2 V
+Xlatch_n DECIDE DECIDE_B X VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 um2, because 0.7 of its threshold shift reaches the offset at fs_hot, 1.2 V
+Xlatch_pb DECIDE_B DECIDE VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small, conducts only once a side has fallen, and its shift hardly reaches the offset
+Xlatch_p DECIDE DECIDE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small, conducts only once a side has fallen, and its shift hardly reaches the offset
 
 * output buffers
 * The output latch loads SAO and SAOB unequally, by its held state, which gave 17.5 mV of offset at ff_hot,
@@ -34,11 +34,11 @@ Xout_nb SAOB DRIVE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0
 Xout_pb SAOB DRIVE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, only restores the precharged level
 
 * precharge
-* small, so that RELEASE sees little load and the deciding nodes little coupling
-Xpre_decide_b DECIDE_B RELEASE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xpre_decide DECIDE RELEASE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xpre_xb XB RELEASE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xpre_x X RELEASE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* minimum, so that RELEASE sees little load and the deciding nodes little coupling
+Xpre_decide_b DECIDE_B RELEASE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpre_decide DECIDE RELEASE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpre_xb XB RELEASE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpre_x X RELEASE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * equalisers
 * low-vt so that they open last, after the precharge devices, and the two sides float from one level
@@ -57,12 +57,12 @@ Xlocal_bar_n SE_BAR SE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as
 Xlocal_bar_p SE_BAR SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ on in hold
 
 * precharge release
-Xrelease_n RELEASE SE_BAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ turns the precharge back on at the end of the window
-Xrelease_p RELEASE SE_BAR VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.25 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ six small gates, l 0.25 because it is off in hold
+Xrelease_n RELEASE SE_BAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ turns the precharge back on at the end of the window
+Xrelease_p RELEASE SE_BAR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ six small gates, l 0.25 because it is off in hold
 
 * tail enable
 Xtail_bar_n TAIL_BAR RELEASE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak against the pmos, so it trips only once RELEASE is near the supply
-Xtail_bar_p TAIL_BAR RELEASE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on in hold
+Xtail_bar_p TAIL_BAR RELEASE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ on in hold
 Xenable_n SE_TAIL TAIL_BAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum for the tail gate
-Xenable_p SE_TAIL TAIL_BAR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one tail gate, l 0.25 because it is off in hold
+Xenable_p SE_TAIL TAIL_BAR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ one tail gate, l 0.25 because it is off in hold
 .ends

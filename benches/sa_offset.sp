@@ -9,8 +9,8 @@ sa_offset: sense amplifier offset through the macro's sense-enable network
 * mode follows the supply as in the macro benches (fast mode from 1.5 V)
 .param fast = {vdd >= 1.5 ? 1 : 0}
 * the read starts once the precharge is off, and the sense-start tap fires as it ends
-.param read_start = {fast ? 800p : 1n}
-.param read_width = {fast ? 600p : 1.5n}
+.param read_start = 600p
+.param read_width = {fast ? 600p : 1n}
 .param tap_at = {read_start + read_width}
 .param window_limit = {tap_at + (fast ? 4n : 16n)}
 .csparam supply = {vdd}
@@ -128,54 +128,40 @@ Cq Q 0 10f
 .ic v(xlatch.qi)=0 v(xlatch.qbi)={vdd}
 
 * the other 15 amplifiers on SE
-* SE reaches each amplifier only through its local enable stage, so the loads are those stages, each
-* with the gates of its own precharge, equalisers and tail as capacitance. Whole amplifiers cost about
-* 0.6 s of setup each and moved neither SE edge by more than 1 ps (ff_hot, 1.98 V).
-Xload1 SE LOAD_RELEASE1 LOAD_TAIL1 VDD 0 hl_sense_enable
-Xload2 SE LOAD_RELEASE2 LOAD_TAIL2 VDD 0 hl_sense_enable
-Xload3 SE LOAD_RELEASE3 LOAD_TAIL3 VDD 0 hl_sense_enable
-Xload4 SE LOAD_RELEASE4 LOAD_TAIL4 VDD 0 hl_sense_enable
-Xload5 SE LOAD_RELEASE5 LOAD_TAIL5 VDD 0 hl_sense_enable
-Xload6 SE LOAD_RELEASE6 LOAD_TAIL6 VDD 0 hl_sense_enable
-Xload7 SE LOAD_RELEASE7 LOAD_TAIL7 VDD 0 hl_sense_enable
-Xload8 SE LOAD_RELEASE8 LOAD_TAIL8 VDD 0 hl_sense_enable
-Xload9 SE LOAD_RELEASE9 LOAD_TAIL9 VDD 0 hl_sense_enable
-Xload10 SE LOAD_RELEASE10 LOAD_TAIL10 VDD 0 hl_sense_enable
-Xload11 SE LOAD_RELEASE11 LOAD_TAIL11 VDD 0 hl_sense_enable
-Xload12 SE LOAD_RELEASE12 LOAD_TAIL12 VDD 0 hl_sense_enable
-Xload13 SE LOAD_RELEASE13 LOAD_TAIL13 VDD 0 hl_sense_enable
-Xload14 SE LOAD_RELEASE14 LOAD_TAIL14 VDD 0 hl_sense_enable
-Xload15 SE LOAD_RELEASE15 LOAD_TAIL15 VDD 0 hl_sense_enable
-Cload_release1 LOAD_RELEASE1 0 10f
-Cload_release2 LOAD_RELEASE2 0 10f
-Cload_release3 LOAD_RELEASE3 0 10f
-Cload_release4 LOAD_RELEASE4 0 10f
-Cload_release5 LOAD_RELEASE5 0 10f
-Cload_release6 LOAD_RELEASE6 0 10f
-Cload_release7 LOAD_RELEASE7 0 10f
-Cload_release8 LOAD_RELEASE8 0 10f
-Cload_release9 LOAD_RELEASE9 0 10f
-Cload_release10 LOAD_RELEASE10 0 10f
-Cload_release11 LOAD_RELEASE11 0 10f
-Cload_release12 LOAD_RELEASE12 0 10f
-Cload_release13 LOAD_RELEASE13 0 10f
-Cload_release14 LOAD_RELEASE14 0 10f
-Cload_release15 LOAD_RELEASE15 0 10f
-Cload_tail1 LOAD_TAIL1 0 1.9f
-Cload_tail2 LOAD_TAIL2 0 1.9f
-Cload_tail3 LOAD_TAIL3 0 1.9f
-Cload_tail4 LOAD_TAIL4 0 1.9f
-Cload_tail5 LOAD_TAIL5 0 1.9f
-Cload_tail6 LOAD_TAIL6 0 1.9f
-Cload_tail7 LOAD_TAIL7 0 1.9f
-Cload_tail8 LOAD_TAIL8 0 1.9f
-Cload_tail9 LOAD_TAIL9 0 1.9f
-Cload_tail10 LOAD_TAIL10 0 1.9f
-Cload_tail11 LOAD_TAIL11 0 1.9f
-Cload_tail12 LOAD_TAIL12 0 1.9f
-Cload_tail13 LOAD_TAIL13 0 1.9f
-Cload_tail14 LOAD_TAIL14 0 1.9f
-Cload_tail15 LOAD_TAIL15 0 1.9f
+* SE reaches each amplifier only through its release stage, so the loads are those stages, each with
+* the gates of its own precharge, equalisers and tail stage as 7 fF on RELEASE. Whole amplifiers cost
+* about 0.6 s of setup each and moved neither SE edge by more than 1 ps (ff_hot, 1.98 V). The tail
+* stages load only RELEASE, and leaving them out gave the same offset to the last digit (fs_hot, 1.2 V).
+Xload1 SE LOAD_RELEASE1 VDD 0 hl_sense_release
+Xload2 SE LOAD_RELEASE2 VDD 0 hl_sense_release
+Xload3 SE LOAD_RELEASE3 VDD 0 hl_sense_release
+Xload4 SE LOAD_RELEASE4 VDD 0 hl_sense_release
+Xload5 SE LOAD_RELEASE5 VDD 0 hl_sense_release
+Xload6 SE LOAD_RELEASE6 VDD 0 hl_sense_release
+Xload7 SE LOAD_RELEASE7 VDD 0 hl_sense_release
+Xload8 SE LOAD_RELEASE8 VDD 0 hl_sense_release
+Xload9 SE LOAD_RELEASE9 VDD 0 hl_sense_release
+Xload10 SE LOAD_RELEASE10 VDD 0 hl_sense_release
+Xload11 SE LOAD_RELEASE11 VDD 0 hl_sense_release
+Xload12 SE LOAD_RELEASE12 VDD 0 hl_sense_release
+Xload13 SE LOAD_RELEASE13 VDD 0 hl_sense_release
+Xload14 SE LOAD_RELEASE14 VDD 0 hl_sense_release
+Xload15 SE LOAD_RELEASE15 VDD 0 hl_sense_release
+Cload_release1 LOAD_RELEASE1 0 7f
+Cload_release2 LOAD_RELEASE2 0 7f
+Cload_release3 LOAD_RELEASE3 0 7f
+Cload_release4 LOAD_RELEASE4 0 7f
+Cload_release5 LOAD_RELEASE5 0 7f
+Cload_release6 LOAD_RELEASE6 0 7f
+Cload_release7 LOAD_RELEASE7 0 7f
+Cload_release8 LOAD_RELEASE8 0 7f
+Cload_release9 LOAD_RELEASE9 0 7f
+Cload_release10 LOAD_RELEASE10 0 7f
+Cload_release11 LOAD_RELEASE11 0 7f
+Cload_release12 LOAD_RELEASE12 0 7f
+Cload_release13 LOAD_RELEASE13 0 7f
+Cload_release14 LOAD_RELEASE14 0 7f
+Cload_release15 LOAD_RELEASE15 0 7f
 
 .control
 set num_threads=1
@@ -188,7 +174,7 @@ let steps = 12
 let step = 0
 let resolution = 1
 let resolved = 0
-let bracket = 0.6
+let bracket = 0.7
 let low = -bracket
 let high = bracket
 let low_split = 0
@@ -210,7 +196,8 @@ let decide_b_off = 0
 let dead_band = 5
 
 * bisection on the read drive, between reads of BL (-1 is a full read) and of BLB (1)
-* The bracket ends at a drive of 0.6. A drive of 0.5 gave 65 mV at fs_hot, 1.2 V, and a larger offset clips.
+* The bracket ends at a drive of 0.7, and a larger offset clips. A drive of 0.525 for 0.8 ns gave
+* 38 mV at fs_hot, 1.2 V.
 * Each end keeps the split that its read gave. The outputs are read where SE falls back through half
 * the supply, the end of the macro's window, or earlier once one output is down at a twentieth of the
 * supply and the other above three quarters, because the latch then holds that state. The side is

@@ -1,7 +1,8 @@
 .subckt hl_sense_amp BL BLB SE SAO SAOB VDD VSS
 
 * local sense enable
-Xenable SE RELEASE SE_TAIL VDD VSS hl_sense_enable
+Xrelease SE RELEASE VDD VSS hl_sense_release
+Xenable RELEASE SE_TAIL VDD VSS hl_sense_tail
 
 * tail
 * At 0.7 um a weak sample at fs_hot, 1.2 V stayed undecided to the end of the window. A wider tail
@@ -9,10 +10,10 @@ Xenable SE RELEASE SE_TAIL VDD VSS hl_sense_enable
 Xtail TAIL SE_TAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair
-* 1 um2 a device for about 6 mV of pair offset. Its gate capacitance sets the kickback onto the
-* bitlines, which the precharge restores on every column.
-Xin_bl XB BL TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xin_blb X BLB TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.75 um2 a device, above the 0.5 um2 floor, for about 7 mV of threshold sigma. Its drains, sources
+* and gate set most of the charge that the precharge restores after every read.
+Xin_bl XB BL TAIL VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xin_blb X BLB TAIL VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * cross-coupled pair
 Xlatch_nb DECIDE_B DECIDE XB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 um2, because 0.7 of its threshold shift reaches the offset at fs_hot, 1.2 V
@@ -42,15 +43,14 @@ Xpre_x X RELEASE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 
 * equalisers
 * low-vt so that they open last, after the precharge devices, and the two sides float from one level
-Xequal_out DECIDE RELEASE DECIDE_B VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xequal_mid X RELEASE XB VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xequal_out DECIDE RELEASE DECIDE_B VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xequal_mid X RELEASE XB VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends
 
-.subckt hl_sense_enable SE RELEASE SE_TAIL VDD VSS
+.subckt hl_sense_release SE RELEASE VDD VSS
 
-* SE from the controller is slow across 16 columns, so it only drives one small inverter here. The
-* precharge and equalisers get a sharp edge of their own, and the tail turns on two stages after that
-* edge, so they are off before the pair draws current at any SE slope.
+* SE from the controller is slow across 16 columns, so it only drives one small inverter here, and the
+* precharge and equalisers get a sharp edge of their own.
 
 * se inverted
 Xlocal_bar_n SE_BAR SE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, the only load on SE
@@ -59,8 +59,12 @@ Xlocal_bar_p SE_BAR SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as
 * precharge release
 Xrelease_n RELEASE SE_BAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ turns the precharge back on at the end of the window
 Xrelease_p RELEASE SE_BAR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ six small gates, l 0.25 because it is off in hold
+.ends
 
-* tail enable
+.subckt hl_sense_tail RELEASE SE_TAIL VDD VSS
+
+* The tail turns on two stages after RELEASE, so the precharge and equalisers are off before the pair
+* draws current at any SE slope.
 Xtail_bar_n TAIL_BAR RELEASE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak against the pmos, so it trips only once RELEASE is near the supply
 Xtail_bar_p TAIL_BAR RELEASE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ on in hold
 Xenable_n SE_TAIL TAIL_BAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum for the tail gate

@@ -16,10 +16,13 @@ Xin_bl XB BL TAIL VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3
 Xin_blb X BLB TAIL VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * cross-coupled pair
+* At 1.2 V both deciding nodes stall near half the supply, where a standard PMOS is barely on, and a
+* split 5 mV from the offset stayed undecided to the end of the window (tt, kit cells). Low-vt latch
+* PMOS regenerate from there, and they carry no current in hold because both nodes sit at VDD.
 Xlatch_nb DECIDE_B DECIDE XB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 um2, because 0.7 of its threshold shift reaches the offset at fs_hot, 1.2 V
 Xlatch_n DECIDE DECIDE_B X VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 um2, because 0.7 of its threshold shift reaches the offset at fs_hot, 1.2 V
-Xlatch_pb DECIDE_B DECIDE VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small, conducts only once a side has fallen, and its shift hardly reaches the offset
-Xlatch_p DECIDE DECIDE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small, conducts only once a side has fallen, and its shift hardly reaches the offset
+Xlatch_pb DECIDE_B DECIDE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, its shift hardly reaches the offset
+Xlatch_p DECIDE DECIDE_B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, its shift hardly reaches the offset
 
 * output buffers
 * The output latch loads SAO and SAOB unequally, by its held state, which gave 17.5 mV of offset at ff_hot,

@@ -28,17 +28,21 @@ def shifted_amplifier(device, shift):
     return "\n".join(lines) + "\n"
 
 
-def bench_body():
+def bench_body(steps=None):
     lines = (ROOT / "benches" / "sa_offset.sp").read_text().splitlines()[1:]
+    if steps is not None:
+        matches = [index for index, line in enumerate(lines) if line.startswith("let steps = ")]
+        assert len(matches) == 1, "the search's step limit is not in sa_offset exactly once"
+        lines[matches[0]] = f"let steps = {steps}"
     return "\n".join(line for line in lines if not line.lower().startswith(".include")) + "\n"
 
 
-def run_offset(folder, device, shift, vdd):
+def run_offset(folder, device, shift, vdd, steps=None):
     folder.mkdir(parents=True, exist_ok=True)
     amplifier = folder / "amplifier.sp"
     amplifier.write_text(shifted_amplifier(device, shift))
     header = string.Template((CASES / "sa_known_offset.sp").read_text())
-    deck = header.substitute(pdk=PDK, root=ROOT, vdd=vdd, amplifier=amplifier) + "\n" + bench_body()
+    deck = header.substitute(pdk=PDK, root=ROOT, vdd=vdd, amplifier=amplifier) + "\n" + bench_body(steps)
     (folder / "run.sp").write_text(deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
@@ -71,6 +75,13 @@ def test_offset_beyond_the_search_prints_nothing(tmp_path):
     offset, log = run_offset(tmp_path, "Xin_bl", 1.0, 1.2)
     assert offset is None
     assert "sa_offset: the offset lies beyond the largest read of the search" in log
+
+
+# three steps cannot bring the bracket of a 20 mV offset down to a millivolt
+def test_unresolved_search_prints_nothing(tmp_path):
+    offset, log = run_offset(tmp_path, "Xin_bl", 0.02, 1.8, steps=3)
+    assert offset is None
+    assert "sa_offset: the splits around the decision are still more than 1 mV apart" in log
 
 
 def test_missing_device_fails():

@@ -8,8 +8,9 @@ sa_offset: sense amplifier offset through the macro's sense-enable network
 
 * mode follows the supply as in the macro benches (fast mode from 1.5 V)
 .param fast = {vdd >= 1.5 ? 1 : 0}
-* the read starts once the precharge is off, and the sense-start tap fires as it ends
-.param read_start = 600p
+* The read starts once the precharge is off, and the sense-start tap fires as it ends. At ss_cold,
+* 1.2 V the clock driver releases the precharge up to 0.92 ns after the edge.
+.param read_start = {fast ? 600p : 1.5n}
 .param read_width = {fast ? 600p : 1n}
 .param tap_at = {read_start + read_width}
 .param window_limit = {tap_at + (fast ? 4n : 16n)}

@@ -5,8 +5,8 @@ Xrelease SE RELEASE VDD VSS hl_sense_release
 Xenable RELEASE SE_TAIL VDD VSS hl_sense_tail
 
 * tail
-* At 0.7 um a weak sample at fs_hot, 1.2 V stayed undecided to the end of the window. A wider tail
-* resolves it but lowers the pair's gain ahead of the latch, which raises the latch's share of the offset.
+* At 0.7 um a weak sample at fs_hot, 1.2 V stayed undecided to the end of the window, and 1 um resolves
+* it. A wider tail lowers the pair's gain ahead of the latch, which raises the latch's share of the offset.
 Xtail TAIL SE_TAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair
@@ -61,7 +61,7 @@ Xlocal_bar_p SE_BAR SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as
 
 * precharge release
 Xrelease_n RELEASE SE_BAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ turns the precharge back on at the end of the window
-Xrelease_p RELEASE SE_BAR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ six small gates, l 0.25 because it is off in hold
+Xrelease_p RELEASE SE_BAR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ six small gates and the tail stage, l 0.25 because it is off in hold
 .ends
 
 .subckt hl_sense_tail RELEASE SE_TAIL VDD VSS

@@ -15,6 +15,7 @@ sa_offset: sense amplifier offset through the macro's sense-enable network
 .param tap_at = {read_start + read_width}
 .param window_limit = {tap_at + (fast ? 4n : 16n)}
 .csparam supply = {vdd}
+.csparam fast = {fast}
 .csparam read_start = {read_start}
 .csparam window_limit = {window_limit}
 
@@ -176,6 +177,9 @@ let step = 0
 let resolution = 1
 let resolved = 0
 let bracket = 0.7
+if fast = 0
+  let bracket = 0.75
+end
 let low = -bracket
 let high = bracket
 let low_split = 0
@@ -197,8 +201,8 @@ let decide_b_off = 0
 let dead_band = 5
 
 * bisection on the read drive, between reads of BL (-1 is a full read) and of BLB (1)
-* The bracket ends at a drive of 0.7, and a larger offset clips. A drive of 0.525 for 0.8 ns gave
-* 38 mV at fs_hot, 1.2 V.
+* The bracket ends at a drive of 0.7, or 0.75 in low-power mode, and a larger offset clips. The
+* slowest read, at ss_cold, 1.2 V, gave 35 mV at a drive of 0.61.
 * Each end keeps the split that its read gave. The outputs are read where SE falls back through half
 * the supply, the end of the macro's window, or earlier once one output is down at a twentieth of the
 * supply and the other above three quarters, because the latch then holds that state. The side is

@@ -173,7 +173,8 @@ Blocks
      - 72/0.15 um PMOS and 20/0.15 um NMOS on each bitline
    * - hl_sense_amp
      - spice/hl_sense_amp.sp
-     - StrongARM latch, input pair 4/0.5 um, tail switched through two inverters after SE
+     - StrongARM latch, input pair 1.5/0.5 um, low-vt latch PMOS 0.42/0.35 um, 1/0.15 um tail switched only
+       after the precharge and equalisers are released, two inverters on each output
    * - hl_dout_latch
      - spice/hl_dout_latch.sp
      - NAND set-reset latch and a 1.5/0.25 and 0.55/0.15 um Q inverter

@@ -168,3 +168,19 @@ the read buffers remove a fixed charge whatever the bitline capacitance: with th
 quarter of their width the read took 0.07 pJ less and the bitline swung 730 mV. The precharge devices were
 reduced to 0.6 um with a 0.42 um equaliser, which restore a written bitline to 95 % in 1.5 ns at sf_cold,
 1.62 V, and the Q driver to 1.5 and 0.55 um. The read then took 7.78 pJ.
+
+Undecided offset samples at 1.2 V
+---------------------------------
+
+Once the offset bench failed a sample that stayed undecided at the end of the SE window, sample 12 at fs_hot,
+1.2 V failed: splits between 4.8 and 16.3 mV around an offset of 9.5 mV were still undecided when SE fell. The
+deciding nodes were heavily loaded and regenerated slowly, and at 1.2 V both of them stall near half the supply,
+where a standard PMOS is barely on. The input pair was narrowed to 1.5/0.5 um, the latch PMOS became low-vt
+0.42/0.35 um devices (they carry no current in hold, because both nodes sit at VDD), and the tail was widened to
+1 um. All 30 samples then resolved, and the known-shift test at 1.2 V decided down to 0.35 mV from the offset.
+A latch NMOS narrowed to 1/0.25 um for energy nearly doubled the offsets, because a shift on it reaches the
+offset at about 0.7 of its size, so it stays at 2/0.25 um.
+
+The narrower amplifier takes 163 fJ a read at tt, 1.8 V, against 248 fJ, and the macro's read energy fell to
+7.16 pJ (energy bench, tt, 1.8 V, extracted array). Offset sigma rose from about 9 to at most 15 mV, against
+splits of more than 150 mV at every corner.

@@ -32,3 +32,26 @@ cycles), 76 to 102 s for the read benches (four cycles), 155 to 183 s for the ch
 The operating point of the whole macro did not converge within 15 minutes, so the macro benches start from
 their preloaded cells with uic. A .dc sweep of the write-margin bench needed gmin stepping at every point, so
 that bench ramps the word line in a transient instead.
+
+Cost on the extracted array
+---------------------------
+
+The extracted array adds about 7,900 capacitors to the macro netlist, and a macro bench now takes about 1.4
+times as long as on the schematic array: read_fast at ss_cold, 1.62 V ran for 128 s on one thread (commit
+75cf3d7), the checkerboard at ff_hot, 1.98 V for 266 s (commit 64b0ffe), and the march at tt, 1.8 V for
+1,153 s.
+
+Three changes were tried to bring the whole CI run within 180 CPU-minutes:
+
+* The write-margin bench now steps the word line to half the supply and ramps it from there, with a 5 ns
+  output step, and its analysis fell from 40.6 to 10.1 s a sample. ngspice still needs 16 to 21 s to set up
+  the 2,900 devices of the bench with mismatch, so a sample takes about 26 s, and the 150 samples of the
+  write-margin row take about 65 CPU-minutes.
+* The offset bench stops its search at 1 mV, starts the read closer to the SE edge and loads SE with the
+  other amplifiers' release stages only. A sample fell from about 21 to about 7.6 CPU-s, and the 450 samples
+  of the offset rows take about 57 CPU-minutes.
+* Looser solver settings were measured and not adopted. vntol = 1e-4 with abstol = 1e-10 made the checkerboard
+  at ff_hot, 1.98 V only 2.5 % faster, and a maximum step of a twentieth of the cycle made read_fast 8 % faster
+  but moved its split by 18 mV.
+
+The CPU time of the CI run is printed at its end and recorded in the README.

@@ -212,9 +212,34 @@ the rail at every crossing. Two rows were missed, both at a corner that sign-off
 
 The nominal offset reached -24.9 mV at ff_hot, 1.62 V and -28.4 mV at ss_hot, 1.98 V. A systematic offset of
 that size moves every sample of the offset distribution, so the project's split goals hold each split against
-the mean and the sigma together (case R7). The amplifier was changed after this run, so its crossings were run
-again below.
+the mean and the sigma together (case R7). The amplifier was reworked after this run, and its crossings were
+run again below.
 
 The wire-load crossings moved access by at most 0.26 ns (ff_hot, 1.2 V) against the corner's own setting. At
 both ends of the temperature range at 1.98 V every figure kept its margin, and the largest hold leakage of
 every crossing, 25.4 pA a bit at ss_hot, 1.98 V, is far below the 1000 pA limit, which is set at 1.4 V.
+
+Sense amplifier after its rework
+--------------------------------
+
+With the reworked amplifier (commit 2b45179, ``signoff sim benches/crossings.toml sa_offset --samples 0``, run
+folders build/crossings2/), every crossing resolved, and the nominal offset stayed within 0.3 mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Crossings
+     - Nominal offset (mV)
+   * - 1.2 V
+     - ss_cold, sf_cold, ff_hot, fs_hot, ff_hot_cap_high, ss_cold_cap_low
+     - 0.08, -0.00, -0.05, 0.13, -0.05, -0.09
+   * - 1.62 V
+     - ss_cold, sf_cold, ff_hot, fs_hot, ff_hot_cap_high, ss_cold_cap_low
+     - 0.02, -0.07, -0.23, -0.03, 0.22, 0.01
+   * - 1.98 V
+     - ss_hot, ff_cold
+     - 0.28, 0.01
+
+The read and write benches were not run again at the crossings after the write side, the precharge and the
+amplifier changed. Those changes are judged at the sign-off corners by the run recorded in the README.

@@ -397,6 +397,12 @@ def ramp():
     return values["ramp_start"], values["ramp_end"]
 
 
+def flips_at(fraction):
+    """Every column of row 15 flipping at the same fraction of the ramp."""
+    start, end = ramp()
+    return {column: start + fraction * (end - start) for column in range(16)}
+
+
 def margin_deck(columns, vdd=1.2, word_line=None):
     """Row 15 cells on synthetic waveforms; columns[c] lists (time, q) corners, with qb = vdd - q.
 
@@ -464,9 +470,7 @@ def test_write_margin_is_read_from_the_word_line_level(tmp_path):
 
 
 def test_write_margin_fails_a_cell_already_written_before_the_ramp(tmp_path):
-    start, end = ramp()
-    length = end - start
-    flips = {column: start + 0.6 * length for column in range(16)}
+    flips = flips_at(0.6)
     for column in (0, 12):
         columns = flipping(flips)
         new = columns[column][-1][1]
@@ -477,9 +481,8 @@ def test_write_margin_fails_a_cell_already_written_before_the_ramp(tmp_path):
 
 
 def test_write_margin_ignores_a_flip_before_the_ramp_starts(tmp_path):
-    start, end = ramp()
-    length = end - start
-    flips = {column: start + 0.6 * length for column in range(16)}
+    start, _ = ramp()
+    flips = flips_at(0.6)
     columns = flipping(flips, held=(4,))
     # column 4 swings through the crossing during start-up and settles back before the ramp
     columns[4] = [(0.0, 1), (start / 4, 1), (start / 2, 0), (3 * start / 4, 1)]
@@ -489,18 +492,14 @@ def test_write_margin_ignores_a_flip_before_the_ramp_starts(tmp_path):
 
 
 def test_write_margin_of_a_cell_that_never_flips_prints_no_figure(tmp_path):
-    start, end = ramp()
-    length = end - start
-    flips = {column: start + 0.6 * length for column in range(16)}
+    flips = flips_at(0.6)
     figures, output = run(margin_deck(flipping(flips, held=(15,))), tmp_path)
     assert "margin_mv" not in figures
     assert "did not flip" in output
 
 
 def test_write_margin_without_a_cell_node_prints_no_figure(tmp_path):
-    start, end = ramp()
-    length = end - start
-    flips = {column: start + 0.6 * length for column in range(16)}
+    flips = flips_at(0.6)
     deck = margin_deck(flipping(flips)).replace("vqb7 xa.xr15c7_qb", "vqb7 xa.xr15c7_qbar")
     figures, output = run(deck, tmp_path)
     assert "margin_mv" not in figures
@@ -508,7 +507,7 @@ def test_write_margin_without_a_cell_node_prints_no_figure(tmp_path):
 
 def test_write_margin_of_a_cell_that_flips_back_prints_no_figure(tmp_path):
     start, end = ramp()
-    flips = {column: start + 0.6 * (end - start) for column in range(16)}
+    flips = flips_at(0.6)
     columns = flipping(flips)
     columns[3] = [(0.0, 1.0)] + [(start + fraction * (end - start), value)
                                  for fraction, value in case_wave("cell_flips_back.pwl")]

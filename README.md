@@ -64,14 +64,16 @@ signoff/pending for that reason.
 | command | what it does |
 |---|---|
 | `make sim` | the macro writes two rows and reads them and their neighbours back at tt, in low-power mode at 1.2 V and in fast mode at 1.8 V |
-| `make check` | the project's tests (pytest), then `signoff run signoff/hoard_latch.toml`, then prints signoff/pending |
+| `make check` | the project's tests (pytest), then `signoff run` on the drawn array (signoff/hl_array.toml) and on the macro (signoff/hoard_latch.toml), then prints signoff/pending |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.rst) |
 
-`make build` types out the controller's netlist (Yosys, then rtl/to_spice.py), the array (spice/gen_array.py)
-and the macro testbenches (benches/gen_benches.py) into build/. CI runs `.ci/run`, which installs pytest,
-runs `make build` and `make check`, and fails when sign-off says SIGNOFF FAIL.
+`make build` types out the controller's netlist (Yosys, then rtl/to_spice.py), the array (spice/gen_array.py),
+the macro testbenches (benches/gen_benches.py) and the array's layout (layout/hl_array.py, with gdstk) into
+build/. CI runs `.ci/run`, which installs pytest and gdstk, runs `make build` and `make check`, fails when a
+sign-off says SIGNOFF FAIL, and prints its wall time and CPU time at the end.
 
-The project needs the `signoff` tool, with ngspice, Yosys and Magic on PATH and the SKY130 PDK under
-$PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. A run that ends in SIGNOFF OPEN
+The project needs the `signoff` tool, with ngspice, Yosys, Magic, netgen and KLayout on PATH and the SKY130 PDK
+under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. A run that ends in SIGNOFF OPEN
 has items that are not met or not built yet, and each of them is listed with its reason in signoff/pending.
 
 ## Layout of the repository
@@ -79,9 +81,10 @@ has items that are not met or not built yet, and each of them is listed with its
 | folder | contents |
 |---|---|
 | spice/ | one block a file, the macro netlist hoard_latch.sp and the array generator |
+| layout/ | the array's layout script and the reader of its extracted line capacitances |
 | rtl/ | the controller, its Yosys script and the netlist writer |
 | benches/ | ngspice testbenches; benches/macro/ is typed out by benches/gen_benches.py |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review table, design notes and simulation cost |
+| doc/ | datasheet, layout, crossings, design review table, design notes and simulation cost |
 | tb/ | the controller's reset test in Icarus |
 | tests/ | tests of the project's own scripts, with cases/ and faults/ |

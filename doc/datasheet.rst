@@ -83,7 +83,8 @@ Timing and power
 ----------------
 
 The figures are listed with their limits, worst corner and source in the results table of the README. The
-published figures beside the specification's rows come from the same sign-off run, on the schematic:
+published figures beside the specification's rows come from the same CI run, with the array extracted from
+its layout, except where a row names another commit's single bench run:
 
 .. list-table::
    :header-rows: 1
@@ -93,17 +94,32 @@ published figures beside the specification's rows come from the same sign-off ru
      - Value
    * - standby current a bit, whole macro, CLK low
      - 1.4 V, ff_hot
-     - 153 pA
+     - 154 pA (commit 116602b, before the amplifier's second round)
    * - read energy, low-power mode
      - 1.2 V, tt
-     - 3.40 pJ
-   * - write energy, low-power mode
+     - 3.12 pJ
+   * - read energy, fast mode
+     - 1.8 V, tt
+     - 7.16 pJ
+   * - write energy and peak supply current, low-power mode
      - 1.2 V, tt
-     - 29.8 pJ
+     - 16.1 pJ, 7.74 mA
+   * - write energy and peak supply current, low-power mode
+     - 1.2 V, sf_cold
+     - 25.3 pJ, 7.02 mA
+   * - write energy and peak supply current, fast mode
+     - 1.8 V, tt
+     - 33.4 pJ, 27.7 mA (commit 0446df4)
+   * - write energy and peak supply current, fast mode
+     - 1.98 V, ff_hot
+     - 37.7 pJ, 34.4 mA (commit 0446df4)
 
-Write energy is high because every unselected cell connects its row ground to one bitline through its
-conducting buffer, and while WDEN is high the row grounds are held only by keepers, so current flows from each
-driven-high bitline through two buffers into a driven-low one for the whole write pulse.
+The energies are the macro's own supply charge over one whole cycle, from the access's input change to the
+next one. Write energy is high because every unselected cell connects its row ground to one bitline through
+its conducting buffer, and while the bitlines are driven the row grounds are held only by keepers, so current
+flows from each driven-high bitline through two buffers into a driven-low one. The drive now ends two chain
+stages after the word line, which cut the low-power write energy at tt from 29.8 to 16.1 pJ, but in fast mode most
+of the write energy is still this bridge.
 
 Read waveforms
 --------------

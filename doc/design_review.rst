@@ -27,7 +27,7 @@ extracted from its layout.
        against 15 conducting buffers, both sides active.
      - write_margin and write_lp on a mixed background at every corner; checkerboard at 1.98 V; the
        rows write_bitlines_lp and write_bitlines_fast.
-     - met: margin 296 mV, write 8.95 ns, bitlines within 60 mV
+     - met: margin 287 mV, write 9.82 ns, bitlines within 53 mV
    * - DR2
      - All rows hold 0x0000 and row 15 is written with 0x0001. The unselected row grounds collapse through
        the buffers on the low bitlines and drag the high bitline down.
@@ -36,7 +36,7 @@ extracted from its layout.
        and restored before the next read, write pulse no longer than the flip needs.
      - write_lp, write_margin and checkerboard with backgrounds that match the written word in some
        columns only, printing both bitline levels (bl_fight_mv).
-     - met: bitlines within 60 mV of their rails
+     - met: bitlines within 53 mV of their rails
    * - DR3
      - A read pulse ended by SE lets the falling bitline pass the unselected buffers' turn-on, and every
        unselected cell holding the same bit then conducts as a crowbar (about 3 pJ at 1.8 V).
@@ -44,7 +44,7 @@ extracted from its layout.
      - WLEN_R is a short pulse from its own chain tap, SE fires after RWLB is back high, and the energy
        bench runs with every other row holding the word that is read.
      - energy (read_energy), read_lp split rows, swing_lp and swing_fast.
-     - read energy met (7.93 pJ); swing_lp missed at ss_cold, 1.2 V (678 mV), pending
+     - read energy met (7.16 pJ); swing_lp missed at ss_cold, 1.2 V (697 mV), pending
    * - DR4
      - SE timed from the clock drifts against the decoder path by about one inverter pair between corners,
        so at sf_cold SE can fire before RWLB falls.
@@ -59,14 +59,14 @@ extracted from its layout.
      - fs_hot is the design corner for the split and the write margin, every NMOS that sets a margin is at
        L 0.35 to 0.5 um, and the sense amplifier's pair is at W times L of at least 0.5 um2.
      - write_margin with 30 samples and the offset-sigma rows at every corner.
-     - met: margin 296 mV at fs_hot, offset sigma at most 9.9 mV at 1.2 V
+     - met: margin 287 mV at fs_hot, offset sigma at most 9.42 mV at 1.2 V
    * - DR6
      - Input flip-flops alone take 4.5 to 5.4 ns clock to Q at 1.2 V, so a write ends past 10 ns.
      - Breaks write time
      - Inputs captured in latches transparent while CLK is low, an internal clock buffer, and an edge that
        only fires WLEN and WDEN.
      - write_lp at every corner.
-     - met: 8.95 ns at sf_cold
+     - met: 9.82 ns at sf_cold
    * - DR7
      - The first lock implied about 360 macro clock cycles and 300 mismatch runs, 60 to 100 minutes on
        8 cores.
@@ -74,7 +74,7 @@ extracted from its layout.
      - Short checkerboard at every corner, the full march at tt only, the split printed by the read
        bench, write_margin as one .dc sweep, sa_offset capped at 9 short transients.
      - The duration that .ci/run prints, and the cycle cost in doc/simulation_cost.rst.
-     - 27 minutes for the whole run
+     - about 290 CPU-minutes estimated for the whole sign-off on the extracted array, over the 180 allowed; in signoff/pending
    * - DR8
      - The kit's cell netlists carry no junction areas and the controller's nets no wire load, so the chain
        runs 25 to 35 % fast in simulation.
@@ -106,7 +106,7 @@ extracted from its layout.
      - Rows split_fast_* at 1.62 and 1.98 V at every corner, each held by a goal to six times the offset
        sigma simulated at the same supply.
      - The goals split_over_sigma_fast_*.
-     - met: worst ratio 12.4 at ff_hot, 1.98 V
+     - met: worst ratio not yet reported by the CI run when this table was written
    * - R2
      - CE, WE and SPEED latches reopen when CLK falls. A 10 ns high phase at 1.2 V, ss_cold, ends before
        sensing, and the next cycle's inputs can cancel or move SE.
@@ -130,7 +130,7 @@ extracted from its layout.
      - sa_offset and its offset-sigma rows; tests/test_sense_amp.py reads back a known 20 mV source in series
        with one input gate, in both signs, and shows a 20 mV source on a precharge gate moving the offset by
        less than 2 mV.
-     - @R3@
+     - met: offset sigma at most 9.42 mV at 1.2 V (30 samples at every corner, every sample resolved); the known-shift tests pass
    * - R4
      - write_margin left its own worst cell, xr15c0, without an .ic, and in 53 of 124 samples the measured flip
        came from start-up.
@@ -139,7 +139,7 @@ extracted from its layout.
        already in its new state at the ramp start, or back in its old state at the end, prints no margin.
      - write_margin with 30 samples at every corner; tests/test_measurements.py runs the bench's measurements
        on known waveforms, with a flip during start-up, a flip back and a missing node.
-     - @R4@
+     - met: 287 mV at fs_hot, 1.2 V (mean minus 3 sigma of 30 samples), every sample written by its word line
    * - R5
      - The read energy window opened at the CLK edge, after the address had changed, and the row passed at
        7.93 pJ against 8 pJ.
@@ -148,7 +148,7 @@ extracted from its layout.
        sized to the extracted loads, and the sense amplifier was reworked for energy.
      - read_energy and the project row read_energy_goal (at most 7.2 pJ); the window's test in
        tests/test_measurements.py.
-     - @R5@
+     - met: 7.16 pJ at tt, 1.8 V on the extracted array
    * - R6
      - WDEN stayed high six chain stages after WL fell, and the unselected row grounds bridged driven-high and
        driven-low bitlines for that time (29.8 pJ at tt, 1.2 V).
@@ -158,7 +158,7 @@ extracted from its layout.
        one 14 (was 18).
      - The published rows write_energy_fast, write_energy_lp_sf_cold, write_energy_fast_ff_hot and their peak
        currents; write_bitlines_lp and write_bitlines_fast.
-     - @R6@
+     - low-power write 16.1 pJ at tt, 1.2 V (was 29.8 pJ) and 25.3 pJ at sf_cold (was 55.3 pJ); fast-mode write 39.2 pJ at tt, 1.98 V, not halved, because the row-ground bridge remains while the bitlines are driven
    * - R7
      - The offset's mean was left out of the split goals, and the bisection clipped silently at 64 mV.
      - Hides a function miss
@@ -166,21 +166,21 @@ extracted from its layout.
        either sign of the mean. The search covers the whole read, and a sample that clips or stays undecided
        at the end of the SE window prints no offset, which fails its row.
      - The goals split_margin_*; tests/test_sense_amp.py (a 1 V shift must clip and fail).
-     - @R7@
+     - met at 1.2 V, smallest margin 128 mV at ff_hot; 1.62 and 1.98 V not yet reported by the CI run when this table was written
    * - R8
      - Nothing judged read_fast.errors at 1.62 V, and access took the first crossing of Q.
      - Hides a function miss
      - Project rows read_errors_fast and read_errors_lp at every corner; access is the last crossing of each
        toggling Q before the sample point.
      - read_errors_fast, read_errors_lp; tests/test_measurements.py (a Q that crosses and returns).
-     - @R8@
+     - met: 0 errors at every corner in both modes
    * - R9
      - The generated measurements had no test with a known answer.
      - Hides any measurement fault
      - tests/test_measurements.py runs each measurement in ngspice on small waveforms with known answers,
        picks of a worst in both orders, and missing or garbled inputs that must print no figure.
      - tests/test_measurements.py in CI.
-     - @R9@
+     - met: 29 known-answer tests pass in CI
    * - R10
      - The wire estimates did not follow the corner's cap setting, the control lines were estimated at 60 um
        against a row of about 80 um, and the controller's nets to the decoder and columns carried none.
@@ -188,11 +188,11 @@ extracted from its layout.
      - The array is extracted from its layout. The periphery's wire estimates are taken from the drawn cell
        pitch (6.82 by 1.58 um) and scaled by the kit's sw_fox_cap, and the controller's nets carry them.
      - tests/test_to_spice.py; the access rows at every corner; the wire-load crossings in doc/crossings.rst.
-     - @R10@
+     - in place: access_fast and access_lp met at every corner on the extracted array
    * - R11
      - At ss_cold, 1.62 V, SE ended 0.2 to 0.3 ns before CLK fell at the published 5 ns minimum high time.
      - Breaks function after extraction
      - The fast-mode minimum CLK high time is published at 5.5 ns, and the end of every access (SE and PCH_B
        back low) is held within 90 % of the published high time in both modes.
      - access_end_fast (at most 4.95 ns) and access_end_lp (at most 22.5 ns) at every corner.
-     - @R11@
+     - met: the access ends 4.56 ns after CLK at ss_cold, 1.62 V, and 20.2 ns at ss_cold, 1.2 V

@@ -30,34 +30,47 @@ only in the read-pulse and sense-enable timing.
 
 ## Results
 
-The table gives the worst figure over the corners that each row names. Every figure comes from the
-schematic (transistors with junction areas and estimated wire loads; kit cells from their extracted
-layouts), from the sign-off run `signoff run signoff/hoard_latch.toml` of the commit that carries this
-table. None is from an extracted array yet, because the array is not drawn; the access rows stand in
-signoff/pending for that reason.
+The table gives the worst figure over the corners that each row names, from the CI run of commit 1ba8385
+(`.ci/run` on a clean clone, which runs `signoff run signoff/hl_array.toml` and `signoff run
+signoff/hoard_latch.toml`). That run was still going when this table was written, and the rows that it had not
+reported yet say so. Every macro bench simulates the bit-cell array extracted from its drawn layout
+(layout/hl_array.py, Magic, capacitance only) with the periphery on its schematic (transistors with junction
+areas and wire loads estimated from the drawn pitch; kit cells from their extracted layouts). That is the
+source named "extracted array" below. The periphery is not drawn yet.
 
 | row | limit | worst figure | corner and supply | source | state |
 |---|---|---|---|---|---|
-| access_fast: read access time, fast mode | at most 5 ns | 4.26 ns | ss_cold, 1.62 V | schematic | met on the schematic; extracted array pending |
-| access_lp: read access time, low-power mode | at most 30 ns | 15.4 ns | ss_cold, 1.2 V | schematic | met on the schematic; extracted array pending |
-| write_lp: write time, low-power mode | at most 10 ns | 8.95 ns | sf_cold, 1.2 V | schematic | met |
-| write_margin: mean minus 3 sigma, 30 samples | at least 150 mV | 296 mV | fs_hot, 1.2 V | schematic | met |
-| hold_leakage: array, a bit | at most 1000 pA (stretch 300 pA) | 18.8 pA | ff_hot, 1.4 V | schematic | met, stretch met |
-| read_energy: fast mode | at most 8 pJ | 7.93 pJ | tt, 1.8 V | schematic | met, with 1 % to spare |
-| split over offset sigma, low-power mode | at least 6 | 28.9 | ff_hot, 1.2 V (215 mV over 7.4 mV) | schematic | met at every corner |
-| split over offset sigma, fast mode (project rows) | at least 6 | 12.4 | ff_hot, 1.98 V (377 mV over 30.5 mV) | schematic | met at every corner, 1.62 and 1.98 V |
-| function_tt: march, both modes | 0 errors | 0 | tt, 1.2 and 1.8 V | schematic | met |
-| function_corners: checkerboard, both modes | 0 errors | 0 | every corner, 1.2 and 1.98 V | schematic | met |
-| read_1v0_stretch: checkerboard at 1.0 V | 0 errors | 0 | tt, 1.0 V | schematic | met |
-| standby: whole macro, a bit (project row) | at most 2000 pA | 153 pA | ff_hot, 1.4 V | schematic | met |
-| swing_lp: falling bitline at SE (project row) | at most 600 mV | 678 mV | ss_cold, 1.2 V | schematic | missed, in signoff/pending |
-| swing_fast: falling bitline at SE (project row) | at most 600 mV | 487 mV | ss_cold, 1.62 V | schematic | met |
-| write_bitlines_lp and _fast: driven bitline off its rail (project rows) | at most 100 mV | 59.7 mV | sf_cold, 1.98 V | schematic | met |
-| mode_change: supply ramp and SPEED changes (project row) | 0 errors | 0 | tt, 1.8 and 1.2 V | schematic | met |
-| write energy, low-power mode (published) | none | 29.8 pJ | tt, 1.2 V | schematic | recorded |
-| read energy, low-power mode (published) | none | 3.40 pJ | tt, 1.2 V | schematic | recorded |
+| access_fast: read access time, fast mode | at most 5 ns | 4.23 ns | ss_cold, 1.62 V | extracted array | met |
+| access_lp: read access time, low-power mode | at most 30 ns | 15.4 ns | ss_cold, 1.2 V | extracted array | met |
+| write_lp: write time, low-power mode | at most 10 ns | 9.82 ns | sf_cold, 1.2 V | extracted array | met |
+| write_margin: mean minus 3 sigma, 30 samples | at least 150 mV | 287 mV | fs_hot, 1.2 V | extracted array | met |
+| hold_leakage: array, a bit | at most 1000 pA (stretch 300 pA) | 18.5 pA | ff_hot, 1.4 V | extracted array | met, stretch met |
+| read_energy: fast mode | at most 8 pJ (project goal 7.2 pJ) | 7.16 pJ | tt, 1.8 V | extracted array | met, goal met |
+| split over offset sigma, low-power mode | at least 6 | 19.8 | ff_hot, 1.2 V (187 mV over 9.42 mV) | extracted array and amplifier schematic | met at every corner |
+| split over offset sigma, fast mode (project rows) | at least 6 | | 1.62 and 1.98 V | extracted array and amplifier schematic | not finished when this table was written; judged by the CI run |
+| split minus offset mean and 6 sigma (project goals) | at least 0 | 128 mV at 1.2 V | ff_hot, 1.2 V (187 mV, mean 2.5 mV, sigma 9.42 mV) | extracted array and amplifier schematic | met at every corner at 1.2 V; 1.62 and 1.98 V not finished when this table was written; judged by the CI run |
+| function_tt: march, both modes | 0 errors | | tt, 1.2 and 1.8 V | extracted array | not finished when this table was written; judged by the CI run |
+| function_corners: checkerboard, both modes | 0 errors | 0 at tt and ss_cold | every corner, 1.2 and 1.98 V | extracted array | met at tt and ss_cold; the other corners not finished when this table was written; judged by the CI run |
+| checkerboard_extracted (hl_array configuration) | 0 errors | 0 | tt, ss_cold, ff_hot, 1.2 and 1.98 V | extracted array | figure met; open in signoff/pending until the periphery is drawn |
+| read_1v0_stretch: checkerboard at 1.0 V | 0 errors | | tt, 1.0 V | extracted array | not finished when this table was written; judged by the CI run |
+| read_errors_fast and _lp (project rows) | 0 errors | 0 | every corner, 1.62 and 1.2 V | extracted array | met at 1.62 and 1.2 V; 1.98 V not finished when this table was written; judged by the CI run |
+| access_end_fast: end of access within 90 % of the 5.5 ns CLK high time (project row) | at most 4.95 ns | 4.56 ns | ss_cold, 1.62 V | extracted array | met |
+| access_end_lp: end of access within 90 % of the 25 ns CLK high time (project row) | at most 22.5 ns | 20.2 ns | ss_cold, 1.2 V | extracted array | met |
+| standby: whole macro, a bit (project row) | at most 2000 pA | | ff_hot, 1.4 V | extracted array | not finished when this table was written; judged by the CI run |
+| swing_lp: falling bitline at SE (project row) | at most 600 mV | 697 mV | ss_cold, 1.2 V | extracted array | missed, in signoff/pending |
+| swing_fast: falling bitline at SE (project row) | at most 600 mV | 582 mV | ss_cold, 1.62 V | extracted array | met |
+| write_bitlines_lp and _fast: driven bitline off its rail (project rows) | at most 100 mV | 52.9 mV | sf_cold, 1.2 V (write bench); 46.7 mV at tt, 1.98 V (checkerboard) | extracted array | met where run; the checkerboard's other corners not finished when this table was written; judged by the CI run |
+| mode_change: supply ramp and SPEED changes (project row) | 0 errors | | tt, 1.8 and 1.2 V | extracted array | not finished when this table was written; judged by the CI run |
+| write energy and peak current, low-power mode (published) | none | 16.1 pJ, 7.74 mA at tt; 25.3 pJ, 7.02 mA at sf_cold | 1.2 V | extracted array | recorded |
+| write energy and peak current, fast mode (published) | none | 39.2 pJ, 34.5 mA at tt, 1.98 V; 42.1 pJ, 33.5 mA at ss_cold, 1.98 V (checkerboard) | fast mode | extracted array | recorded; tt 1.8 V and ff_hot 1.98 V not finished when this table was written; judged by the CI run |
+| read energy, low-power mode (published) | none | 3.12 pJ | tt, 1.2 V | extracted array | recorded |
 | logic_reset: controller outputs unknown after one edge with CE low, in Icarus | 0 | 0 | tt | RTL with the kit's cell models | met |
 | model_access, logic_bench, flow_routed, flow_setup, flow_hold | as locked | none | | | not built, in signoff/pending |
+
+The array's drawn and extracted figures (cell and array area, line capacitances) are in the datasheet, and
+the results at the crossings of the specification's ranges, outside CI, are in doc/crossings.rst. CI prints its
+wall time and CPU time at its end. From single runs the whole sign-off costs about 290 CPU-minutes, against the
+180 that the project allows (doc/simulation_cost.rst), and the budget is listed in signoff/pending.
 
 ## Use
 

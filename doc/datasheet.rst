@@ -84,7 +84,7 @@ Timing and power
 
 The figures are listed with their limits, worst corner and source in the results table of the README. The
 published figures beside the specification's rows come from the same CI run, with the array extracted from
-its layout, except where a row names another commit's single bench run:
+its layout:
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +94,7 @@ its layout, except where a row names another commit's single bench run:
      - Value
    * - standby current a bit, whole macro, CLK low
      - 1.4 V, ff_hot
-     - 154 pA (commit 116602b, before the amplifier's second round)
+     - 131 pA
    * - read energy, low-power mode
      - 1.2 V, tt
      - 3.12 pJ
@@ -109,10 +109,10 @@ its layout, except where a row names another commit's single bench run:
      - 25.3 pJ, 7.02 mA
    * - write energy and peak supply current, fast mode
      - 1.8 V, tt
-     - 33.4 pJ, 27.7 mA (commit 0446df4)
+     - 33.1 pJ, 28.0 mA
    * - write energy and peak supply current, fast mode
      - 1.98 V, ff_hot
-     - 37.7 pJ, 34.4 mA (commit 0446df4)
+     - 37.3 pJ, 34.8 mA
 
 The energies are the macro's own supply charge over one whole cycle, from the access's input change to the
 next one. Write energy is high because every unselected cell connects its row ground to one bitline through

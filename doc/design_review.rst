@@ -27,7 +27,7 @@ extracted from its layout.
        against 15 conducting buffers, both sides active.
      - write_margin and write_lp on a mixed background at every corner; checkerboard at 1.98 V; the
        rows write_bitlines_lp and write_bitlines_fast.
-     - met: margin 287 mV, write 9.82 ns, bitlines within 53 mV
+     - met: margin 287 mV, write 9.82 ns, bitlines within 60 mV
    * - DR2
      - All rows hold 0x0000 and row 15 is written with 0x0001. The unselected row grounds collapse through
        the buffers on the low bitlines and drag the high bitline down.
@@ -36,7 +36,7 @@ extracted from its layout.
        and restored before the next read, write pulse no longer than the flip needs.
      - write_lp, write_margin and checkerboard with backgrounds that match the written word in some
        columns only, printing both bitline levels (bl_fight_mv).
-     - met: bitlines within 53 mV of their rails
+     - met: bitlines within 60 mV of their rails
    * - DR3
      - A read pulse ended by SE lets the falling bitline pass the unselected buffers' turn-on, and every
        unselected cell holding the same bit then conducts as a crowbar (about 3 pJ at 1.8 V).
@@ -106,7 +106,7 @@ extracted from its layout.
      - Rows split_fast_* at 1.62 and 1.98 V at every corner, each held by a goal to six times the offset
        sigma simulated at the same supply.
      - The goals split_over_sigma_fast_*.
-     - met: worst ratio not yet reported by the CI run when this table was written
+     - worst ratio not yet reported by the CI run when this table was written
    * - R2
      - CE, WE and SPEED latches reopen when CLK falls. A 10 ns high phase at 1.2 V, ss_cold, ends before
        sensing, and the next cycle's inputs can cancel or move SE.
@@ -158,7 +158,7 @@ extracted from its layout.
        one 14 (was 18).
      - The published rows write_energy_fast, write_energy_lp_sf_cold, write_energy_fast_ff_hot and their peak
        currents; write_bitlines_lp and write_bitlines_fast.
-     - low-power write 16.1 pJ at tt, 1.2 V (was 29.8 pJ) and 25.3 pJ at sf_cold (was 55.3 pJ); fast-mode write 39.2 pJ at tt, 1.98 V, not halved, because the row-ground bridge remains while the bitlines are driven
+     - low-power write 16.1 pJ at tt, 1.2 V (was 29.8 pJ) and 25.3 pJ at sf_cold (was 55.3 pJ); fast-mode write 33.1 pJ at tt, 1.8 V, not halved, because the row-ground bridge remains while the bitlines are driven
    * - R7
      - The offset's mean was left out of the split goals, and the bisection clipped silently at 64 mV.
      - Hides a function miss

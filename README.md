@@ -50,19 +50,19 @@ source named "extracted array" below. The periphery is not drawn yet.
 | split over offset sigma, fast mode (project rows) | at least 6 | | 1.62 and 1.98 V | extracted array and amplifier schematic | not finished when this table was written; judged by the CI run |
 | split minus offset mean and 6 sigma (project goals) | at least 0 | 128 mV at 1.2 V | ff_hot, 1.2 V (187 mV, mean 2.5 mV, sigma 9.42 mV) | extracted array and amplifier schematic | met at every corner at 1.2 V; 1.62 and 1.98 V not finished when this table was written; judged by the CI run |
 | function_tt: march, both modes | 0 errors | | tt, 1.2 and 1.8 V | extracted array | not finished when this table was written; judged by the CI run |
-| function_corners: checkerboard, both modes | 0 errors | 0 at tt and ss_cold | every corner, 1.2 and 1.98 V | extracted array | met at tt and ss_cold; the other corners not finished when this table was written; judged by the CI run |
+| function_corners: checkerboard, both modes | 0 errors | 0 | every corner, 1.2 and 1.98 V | extracted array | met |
 | checkerboard_extracted (hl_array configuration) | 0 errors | 0 | tt, ss_cold, ff_hot, 1.2 and 1.98 V | extracted array | figure met; open in signoff/pending until the periphery is drawn |
 | read_1v0_stretch: checkerboard at 1.0 V | 0 errors | | tt, 1.0 V | extracted array | not finished when this table was written; judged by the CI run |
 | read_errors_fast and _lp (project rows) | 0 errors | 0 | every corner, 1.62 and 1.2 V | extracted array | met at 1.62 and 1.2 V; 1.98 V not finished when this table was written; judged by the CI run |
 | access_end_fast: end of access within 90 % of the 5.5 ns CLK high time (project row) | at most 4.95 ns | 4.56 ns | ss_cold, 1.62 V | extracted array | met |
 | access_end_lp: end of access within 90 % of the 25 ns CLK high time (project row) | at most 22.5 ns | 20.2 ns | ss_cold, 1.2 V | extracted array | met |
-| standby: whole macro, a bit (project row) | at most 2000 pA | | ff_hot, 1.4 V | extracted array | not finished when this table was written; judged by the CI run |
+| standby: whole macro, a bit (project row) | at most 2000 pA | 131 pA | ff_hot, 1.4 V | extracted array | met |
 | swing_lp: falling bitline at SE (project row) | at most 600 mV | 697 mV | ss_cold, 1.2 V | extracted array | missed, in signoff/pending |
 | swing_fast: falling bitline at SE (project row) | at most 600 mV | 582 mV | ss_cold, 1.62 V | extracted array | met |
-| write_bitlines_lp and _fast: driven bitline off its rail (project rows) | at most 100 mV | 52.9 mV | sf_cold, 1.2 V (write bench); 46.7 mV at tt, 1.98 V (checkerboard) | extracted array | met where run; the checkerboard's other corners not finished when this table was written; judged by the CI run |
+| write_bitlines_lp and _fast: driven bitline off its rail (project rows) | at most 100 mV | 59.8 mV | sf_cold, 1.98 V (checkerboard) | extracted array | met |
 | mode_change: supply ramp and SPEED changes (project row) | 0 errors | | tt, 1.8 and 1.2 V | extracted array | not finished when this table was written; judged by the CI run |
 | write energy and peak current, low-power mode (published) | none | 16.1 pJ, 7.74 mA at tt; 25.3 pJ, 7.02 mA at sf_cold | 1.2 V | extracted array | recorded |
-| write energy and peak current, fast mode (published) | none | 39.2 pJ, 34.5 mA at tt, 1.98 V; 42.1 pJ, 33.5 mA at ss_cold, 1.98 V (checkerboard) | fast mode | extracted array | recorded; tt 1.8 V and ff_hot 1.98 V not finished when this table was written; judged by the CI run |
+| write energy and peak current, fast mode (published) | none | 33.1 pJ, 28.0 mA at tt, 1.8 V; 37.3 pJ, 34.8 mA at ff_hot, 1.98 V | fast mode | extracted array | recorded |
 | read energy, low-power mode (published) | none | 3.12 pJ | tt, 1.2 V | extracted array | recorded |
 | logic_reset: controller outputs unknown after one edge with CE low, in Icarus | 0 | 0 | tt | RTL with the kit's cell models | met |
 | model_access, logic_bench, flow_routed, flow_setup, flow_hold | as locked | none | | | not built, in signoff/pending |

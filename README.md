@@ -49,11 +49,11 @@ source named "extracted array" below. The periphery is not drawn yet.
 | split over offset sigma, low-power mode | at least 6 | 19.8 | ff_hot, 1.2 V (187 mV over 9.42 mV) | extracted array and amplifier schematic | met at every corner |
 | split over offset sigma, fast mode (project rows) | at least 6 | | 1.62 and 1.98 V | extracted array and amplifier schematic | not finished when this table was written; judged by the CI run |
 | split minus offset mean and 6 sigma (project goals) | at least 0 | 128 mV at 1.2 V | ff_hot, 1.2 V (187 mV, mean 2.5 mV, sigma 9.42 mV) | extracted array and amplifier schematic | met at every corner at 1.2 V; 1.62 and 1.98 V not finished when this table was written; judged by the CI run |
-| function_tt: march, both modes | 0 errors | | tt, 1.2 and 1.8 V | extracted array | not finished when this table was written; judged by the CI run |
+| function_tt: march, both modes | 0 errors | 0 at 1.8 V | tt, 1.2 and 1.8 V | extracted array | met at 1.8 V; 1.2 V not finished when this table was written; judged by the CI run |
 | function_corners: checkerboard, both modes | 0 errors | 0 | every corner, 1.2 and 1.98 V | extracted array | met |
 | checkerboard_extracted (hl_array configuration) | 0 errors | 0 | tt, ss_cold, ff_hot, 1.2 and 1.98 V | extracted array | figure met; open in signoff/pending until the periphery is drawn |
-| read_1v0_stretch: checkerboard at 1.0 V | 0 errors | | tt, 1.0 V | extracted array | not finished when this table was written; judged by the CI run |
-| read_errors_fast and _lp (project rows) | 0 errors | 0 | every corner, 1.62 and 1.2 V | extracted array | met at 1.62 and 1.2 V; 1.98 V not finished when this table was written; judged by the CI run |
+| read_1v0_stretch: checkerboard at 1.0 V | 0 errors | 0 | tt, 1.0 V | extracted array | met |
+| read_errors_fast and _lp (project rows) | 0 errors | 0 | every corner, 1.62, 1.98 and 1.2 V | extracted array | met |
 | access_end_fast: end of access within 90 % of the 5.5 ns CLK high time (project row) | at most 4.95 ns | 4.56 ns | ss_cold, 1.62 V | extracted array | met |
 | access_end_lp: end of access within 90 % of the 25 ns CLK high time (project row) | at most 22.5 ns | 20.2 ns | ss_cold, 1.2 V | extracted array | met |
 | standby: whole macro, a bit (project row) | at most 2000 pA | 131 pA | ff_hot, 1.4 V | extracted array | met |

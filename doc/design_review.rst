@@ -106,7 +106,7 @@ extracted from its layout.
      - Rows split_fast_* at 1.62 and 1.98 V at every corner, each held by a goal to six times the offset
        sigma simulated at the same supply.
      - The goals split_over_sigma_fast_*.
-     - worst ratio not yet reported by the CI run when this table was written
+     - met: worst ratio 21.4 at ff_hot, 1.62 V
    * - R2
      - CE, WE and SPEED latches reopen when CLK falls. A 10 ns high phase at 1.2 V, ss_cold, ends before
        sensing, and the next cycle's inputs can cancel or move SE.
@@ -130,7 +130,7 @@ extracted from its layout.
      - sa_offset and its offset-sigma rows; tests/test_sense_amp.py reads back a known 20 mV source in series
        with one input gate, in both signs, and shows a 20 mV source on a precharge gate moving the offset by
        less than 2 mV.
-     - met: offset sigma at most 9.42 mV at 1.2 V (30 samples at every corner, every sample resolved); the known-shift tests pass
+     - met: offset sigma at most 9.42 mV at 1.2 V and 12.35 mV in fast mode (30 samples at every corner, every sample resolved); the known-shift tests pass
    * - R4
      - write_margin left its own worst cell, xr15c0, without an .ic, and in 53 of 124 samples the measured flip
        came from start-up.
@@ -166,7 +166,7 @@ extracted from its layout.
        either sign of the mean. The search covers the whole read, and a sample that clips or stays undecided
        at the end of the SE window prints no offset, which fails its row.
      - The goals split_margin_*; tests/test_sense_amp.py (a 1 V shift must clip and fail).
-     - met at 1.2 V, smallest margin 128 mV at ff_hot; 1.62 and 1.98 V not yet reported by the CI run when this table was written
+     - met: smallest margin 128 mV at ff_hot, 1.2 V; every sample resolved at every corner and supply
    * - R8
      - Nothing judged read_fast.errors at 1.62 V, and access took the first crossing of Q.
      - Hides a function miss

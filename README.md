@@ -32,8 +32,7 @@ only in the read-pulse and sense-enable timing.
 
 The table gives the worst figure over the corners that each row names, from the CI run of commit 1ba8385
 (`.ci/run` on a clean clone, which runs `signoff run signoff/hl_array.toml` and `signoff run
-signoff/hoard_latch.toml`). That run was still going when this table was written, and the rows that it had not
-reported yet say so. Every macro bench simulates the bit-cell array extracted from its drawn layout
+signoff/hoard_latch.toml`). Every macro bench simulates the bit-cell array extracted from its drawn layout
 (layout/hl_array.py, Magic, capacitance only) with the periphery on its schematic (transistors with junction
 areas and wire loads estimated from the drawn pitch; kit cells from their extracted layouts). That is the
 source named "extracted array" below. The periphery is not drawn yet.
@@ -47,9 +46,9 @@ source named "extracted array" below. The periphery is not drawn yet.
 | hold_leakage: array, a bit | at most 1000 pA (stretch 300 pA) | 18.5 pA | ff_hot, 1.4 V | extracted array | met, stretch met |
 | read_energy: fast mode | at most 8 pJ (project goal 7.2 pJ) | 7.16 pJ | tt, 1.8 V | extracted array | met, goal met |
 | split over offset sigma, low-power mode | at least 6 | 19.8 | ff_hot, 1.2 V (187 mV over 9.42 mV) | extracted array and amplifier schematic | met at every corner |
-| split over offset sigma, fast mode (project rows) | at least 6 | | 1.62 and 1.98 V | extracted array and amplifier schematic | not finished when this table was written; judged by the CI run |
-| split minus offset mean and 6 sigma (project goals) | at least 0 | 128 mV at 1.2 V | ff_hot, 1.2 V (187 mV, mean 2.5 mV, sigma 9.42 mV) | extracted array and amplifier schematic | met at every corner at 1.2 V; 1.62 and 1.98 V not finished when this table was written; judged by the CI run |
-| function_tt: march, both modes | 0 errors | 0 at 1.8 V | tt, 1.2 and 1.8 V | extracted array | met at 1.8 V; 1.2 V not finished when this table was written; judged by the CI run |
+| split over offset sigma, fast mode (project rows) | at least 6 | 21.4 | ff_hot, 1.62 V (226 mV over 10.56 mV) | extracted array and amplifier schematic | met at every corner, 1.62 and 1.98 V |
+| split minus offset mean and 6 sigma (project goals) | at least 0 | 128 mV | ff_hot, 1.2 V (187 mV, mean 2.5 mV, sigma 9.42 mV) | extracted array and amplifier schematic | met at every corner and supply (45 goals) |
+| function_tt: march, both modes | 0 errors | 0 | tt, 1.2 and 1.8 V | extracted array | met |
 | function_corners: checkerboard, both modes | 0 errors | 0 | every corner, 1.2 and 1.98 V | extracted array | met |
 | checkerboard_extracted (hl_array configuration) | 0 errors | 0 | tt, ss_cold, ff_hot, 1.2 and 1.98 V | extracted array | figure met; open in signoff/pending until the periphery is drawn |
 | read_1v0_stretch: checkerboard at 1.0 V | 0 errors | 0 | tt, 1.0 V | extracted array | met |
@@ -60,7 +59,7 @@ source named "extracted array" below. The periphery is not drawn yet.
 | swing_lp: falling bitline at SE (project row) | at most 600 mV | 697 mV | ss_cold, 1.2 V | extracted array | missed, in signoff/pending |
 | swing_fast: falling bitline at SE (project row) | at most 600 mV | 582 mV | ss_cold, 1.62 V | extracted array | met |
 | write_bitlines_lp and _fast: driven bitline off its rail (project rows) | at most 100 mV | 59.8 mV | sf_cold, 1.98 V (checkerboard) | extracted array | met |
-| mode_change: supply ramp and SPEED changes (project row) | 0 errors | | tt, 1.8 and 1.2 V | extracted array | not finished when this table was written; judged by the CI run |
+| mode_change: supply ramp and SPEED changes (project row) | 0 errors | 0 | tt, 1.8 and 1.2 V | extracted array | met |
 | write energy and peak current, low-power mode (published) | none | 16.1 pJ, 7.74 mA at tt; 25.3 pJ, 7.02 mA at sf_cold | 1.2 V | extracted array | recorded |
 | write energy and peak current, fast mode (published) | none | 33.1 pJ, 28.0 mA at tt, 1.8 V; 37.3 pJ, 34.8 mA at ff_hot, 1.98 V | fast mode | extracted array | recorded |
 | read energy, low-power mode (published) | none | 3.12 pJ | tt, 1.2 V | extracted array | recorded |

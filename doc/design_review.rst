@@ -74,7 +74,7 @@ extracted from its layout.
      - Short checkerboard at every corner, the full march at tt only, the split printed by the read
        bench, write_margin as one .dc sweep, sa_offset capped at 9 short transients.
      - The duration that .ci/run prints, and the cycle cost in doc/simulation_cost.rst.
-     - about 290 CPU-minutes estimated for the whole sign-off on the extracted array, over the 180 allowed; in signoff/pending
+     - missed: the CI run took 67 minutes and 380 CPU-minutes on the extracted array; in signoff/pending
    * - DR8
      - The kit's cell netlists carry no junction areas and the controller's nets no wire load, so the chain
        runs 25 to 35 % fast in simulation.

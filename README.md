@@ -67,9 +67,10 @@ source named "extracted array" below. The periphery is not drawn yet.
 | model_access, logic_bench, flow_routed, flow_setup, flow_hold | as locked | none | | | not built, in signoff/pending |
 
 The array's drawn and extracted figures (cell and array area, line capacitances) are in the datasheet, and
-the results at the crossings of the specification's ranges, outside CI, are in doc/crossings.rst. CI prints its
-wall time and CPU time at its end. From single runs the whole sign-off costs about 290 CPU-minutes, against the
-180 that the project allows (doc/simulation_cost.rst), and the budget is listed in signoff/pending.
+the results at the crossings of the specification's ranges, outside CI, are in doc/crossings.rst. That CI run
+ended with both configurations at SIGNOFF OPEN and took 4,021 s on 8 cores and 380 CPU-minutes, against the 45
+minutes and 180 CPU-minutes that the project allows (doc/simulation_cost.rst). The budget is listed in
+signoff/pending.
 
 ## Use
 

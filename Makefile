@@ -5,7 +5,10 @@ export TMPDIR ?= /tmp
 
 .PHONY: build sim check test signoff crossings clean
 
-build: build/hl_ctrl.sp build/spice/hl_array.sp build/benches/macro/read.sp build/gds/hl_array.gds
+# every block drawn in layout/ by a script of its name; devices.py holds the shared device drawings
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/hl_*.py))
+
+build: build/hl_ctrl.sp build/spice/hl_array.sp build/benches/macro/read.sp $(LAYOUTS)
 
 PDK_ROOT ?= /opt/pdk
 
@@ -26,9 +29,9 @@ build/spice/hl_array.sp: spice/gen_array.py spice/hl_bitcell.sp
 build/benches/macro/read.sp: benches/gen_benches.py
 	$(PYTHON) benches/gen_benches.py build/benches/macro
 
-# the drawn array
-build/gds/hl_array.gds: layout/hl_array.py
-	$(PYTHON) layout/hl_array.py $@
+# the drawn blocks
+build/gds/%.gds: layout/%.py $(wildcard layout/devices.py)
+	$(PYTHON) layout/$*.py $@
 
 # the macro writes and reads at typical, low-power at 1.2 V and fast at 1.8 V
 sim: build

@@ -6,25 +6,11 @@ from pathlib import Path
 
 import gdstk
 
+from devices import (DIFF, LI, LICON, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA, VIA2, label,
+                     rect, snap)
+
 ROWS = 16
 COLUMNS = 16
-
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-LICON = (66, 44)
-NPC = (95, 20)
-NSDM = (93, 44)
-PSDM = (94, 20)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 
 # cell frame in um: bitlines at y = 0, supplies and taps at y = HEIGHT, BL half left of the axis
 HEIGHT = 1.58
@@ -33,14 +19,6 @@ STRIP = READ + 0.69
 PMOS = STRIP + 1.67
 WIDTH = 2 * (PMOS + 0.815)
 AXIS = WIDTH / 2
-
-
-def snap(value):
-    return round(value * 200) / 200
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
 
 
 def half(cell, flip):
@@ -159,10 +137,6 @@ def placement(row, col):
     if flip_x:
         return (x, y), 3.141592653589793, True
     return (x, y), 0, flip_y
-
-
-def label(cell, layer, text, x, y):
-    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
 
 
 def array(bit):

@@ -37,6 +37,7 @@ POLY_PAD = (0.27, 0.33)
 # Magic keeps a poly contact 0.235 um from p diffusion (licon.9 with psdm.5a), so both kinds use that gap
 PAD_LICON = 0.235 + CONTACT / 2
 LI_PAD = (0.33, 0.2)
+NPC_ENCLOSURE = 0.1
 IMPLANT = 0.125
 WELL = 0.18
 NWELL_WIDTH = 0.84
@@ -87,13 +88,28 @@ class Mos:
     height: float
 
 
+def poly_contact(cell, x, y):
+    """Poly pad with its contact centred at (x, y), returning the local interconnect pad over it."""
+    rect(cell, POLY, x - POLY_PAD[0] / 2, y - POLY_PAD[1] / 2, x + POLY_PAD[0] / 2, y + POLY_PAD[1] / 2)
+    rect(cell, LICON, x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
+    rect(cell, NPC, x - CONTACT / 2 - NPC_ENCLOSURE, y - CONTACT / 2 - NPC_ENCLOSURE, x + CONTACT / 2 + NPC_ENCLOSURE,
+         y + CONTACT / 2 + NPC_ENCLOSURE)
+    pad = tuple(snap(value) for value in (x - LI_PAD[0] / 2, y - LI_PAD[1] / 2, x + LI_PAD[0] / 2, y + LI_PAD[1] / 2))
+    rect(cell, LI, *pad)
+    return pad
+
+
+def footprint(l, fingers=1):
+    """Length in x of the diffusion that mos draws for this gate length and finger count."""
+    return snap(2 * (DIFF_END + CONTACT + CONTACT_TO_GATE) + fingers * l + (fingers - 1) * (2 * CONTACT_TO_GATE + CONTACT))
+
+
 def mos(cell, kind, x, y, w, l, fingers=1, gate="top", lvt=False):
     finger = snap(w / fingers)
     if abs(finger * fingers - w) > 1e-6:
         raise ValueError(f"w {w} does not split into {fingers} fingers on the 5 nm grid")
     pitch = snap(l + 2 * INNER_COLUMN)
-    length = snap(2 * (END_COLUMN + CONTACT / 2 + CONTACT_TO_GATE) + fingers * l
-                  + (fingers - 1) * (2 * CONTACT_TO_GATE + CONTACT))
+    length = footprint(l, fingers)
 
     # diffusion and gates
     rect(cell, DIFF, x, y, x + length, y + finger)
@@ -122,13 +138,7 @@ def mos(cell, kind, x, y, w, l, fingers=1, gate="top", lvt=False):
         bar_far = centre_y + sign * POLY_PAD[1] / 2
         rect(cell, POLY, gates[0][0], edge + sign * ENDCAP, gates[-1][1], bar_far)
         rect(cell, POLY, centre_x - POLY_PAD[0] / 2, edge + sign * ENDCAP, centre_x + POLY_PAD[0] / 2, bar_far)
-        rect(cell, LICON, centre_x - CONTACT / 2, centre_y - CONTACT / 2, centre_x + CONTACT / 2,
-             centre_y + CONTACT / 2)
-        rect(cell, NPC, centre_x - CONTACT / 2 - 0.1, centre_y - CONTACT / 2 - 0.1, centre_x + CONTACT / 2 + 0.1,
-             centre_y + CONTACT / 2 + 0.1)
-        pad = tuple(snap(value) for value in (centre_x - LI_PAD[0] / 2, centre_y - LI_PAD[1] / 2,
-                                              centre_x + LI_PAD[0] / 2, centre_y + LI_PAD[1] / 2))
-        rect(cell, LI, *pad)
+        pad = poly_contact(cell, centre_x, centre_y)
     elif gate is not None:
         raise ValueError(f"gate must be 'top', 'bottom' or None, not {gate!r}")
 
@@ -145,14 +155,22 @@ def mos(cell, kind, x, y, w, l, fingers=1, gate="top", lvt=False):
     return Mos(sd, gates, pad, snap(top), snap(bottom), bbox, length, finger)
 
 
-def stack(cell, x, y, bottom, top):
-    """Contacts and vias at (x, y) from metal bottom up to metal top, returning the top pad."""
+def stack(cell, x, y, bottom, top, landing=True):
+    """Contacts and vias at (x, y) from metal bottom up to metal top, returning the top pad.
+
+    With landing False no pad is drawn on the bottom layer, for a stack on a wire that already encloses the cut.
+    """
     start, stop = STACK_ORDER.index(bottom), STACK_ORDER.index(top)
     if stop <= start:
         raise ValueError("a stack must rise by at least one metal")
     pad = None
     for index in range(start, stop + 1):
         layer = STACK_ORDER[index]
+        if index == start and not landing:
+            size = CUT[STACK_ORDER[index + 1]][1]
+            cut = CUT[STACK_ORDER[index + 1]][0]
+            rect(cell, cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+            continue
         below = CUT[STACK_ORDER[index + 1]][0] if index < stop else None
         above = CUT[layer][0] if index > start else None
         sizes = [PAD_BELOW[below]] if below else []

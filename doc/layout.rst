@@ -149,3 +149,88 @@ neighbouring row's word line across the shared bitline edge (9.8 fF), where the 
 apart. About half of the row ground's wiring is coupling to the two neighbouring row grounds (12.7 fF), or to a
 supply strap in the first and last rows, and those sit at VDD while a row is read. The devices' junction and gate
 capacitance comes on top of these figures. It was not measured here.
+
+Periphery devices
+-----------------
+
+The periphery scripts draw their transistors through layout/devices.py, which also holds the layer table, snap,
+rect and label that hl_array.py uses. A MOSFET is a diffusion strip with vertical poly fingers. Every
+source/drain column carries its own contacts under a vertical local-interconnect strip, and the fingers are
+either joined by a poly bar with one contact above or below the strip, or left for the caller to contact. Taps
+are strips of contacts under local interconnect, and a via stack runs from local interconnect up to metal 4.
+Two spacings there are wider than the minimum that the KLayout deck asks for, because Magic's full deck needs
+them: a poly contact is kept 0.235 um from p diffusion (licon.9 with psdm.5a), and a tap is kept 0.27 um from
+diffusion of the other type.
+
+Precharge
+---------
+
+hl_precharge is 6.82 by 2.10 um, one column pitch wide. It contains a row of three PMOS devices in one n-well
+above an n-tap under the VDD rail. The two precharge devices sit under their own bitlines with their sources
+toward the axis, and the equaliser sits on the axis. The bitlines pass through the block on metal 2 at the x
+positions of column 0 of the array (1.225 and 5.595 um from the left edge), so the block can abut the array
+below column 0, and metal 1 links each bitline to its side of the equaliser. The well stops 0.46 um below the
+top edge, which keeps it 1.36 um from the array's wells when the block abuts the array's VSS strap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Shape
+   * - BL, BLB
+     - metal 2, 0.26 um
+     - vertical through the whole block
+   * - PCH_B
+     - metal 1, 0.23 um
+     - rail along the top, over the three gate contacts
+   * - VDD
+     - metal 1, 0.48 um
+     - rail along the bottom, over the n-tap
+
+The block holds no p-tap, because it has no VSS port. Its only substrate is the strip above the well under the
+gate contacts, and it must be tied by a neighbouring block.
+
+Output latch
+------------
+
+hl_dout_latch is 6.82 by 4.70 um. The n devices sit in a row above the p-tap and VSS rail, the p devices in a
+row below the n-tap and VDD rail, and a routing channel between them holds the poly links and the gate
+contacts. The set gate is drawn on the left and the reset gate is its mirror image on the right. In each, the
+input gate is the outer finger and the feedback gate the inner one, and the output leaves on metal 1 down the
+outer edge. The Q driver sits on the axis with its two p fingers and its n device on one poly net. The
+cross-coupling uses two metal 1 tracks in the channel: QI runs below the contact row to the reset gate, and QBI
+runs above it to the set gate and the driver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Shape
+   * - SAOB, SAO
+     - metal 2, 0.26 um
+     - vertical from the top edge to the input gate contact, 0.86 um from either edge
+   * - Q
+     - metal 2, 0.26 um
+     - vertical from the driver down to the bottom edge, on the axis
+   * - VDD, VSS
+     - metal 1, 0.48 um
+     - rails along the top and the bottom, over the taps
+
+Extraction (``signoff extract signoff/hl_array.toml hl_precharge hl_dout_latch``, capacitance only) gives the
+wiring below, summed over every capacitor that touches a net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+   * - BL, BLB in hl_precharge
+     - 0.90 each
+   * - PCH_B
+     - 1.44
+   * - QI, QBI
+     - 1.88, 2.36
+   * - Q
+     - 0.88

@@ -55,3 +55,56 @@ Three changes were tried to bring the whole CI run within 180 CPU-minutes:
   but moved its split by 18 mV.
 
 The CPU time of the CI run is printed at its end and recorded in the README.
+
+Solver settings against a tight run
+-----------------------------------
+
+The macro benches integrate with gear at ngspice's default tolerances. The read bench at tt, 1.8 V (fast mode,
+extracted array, periphery on its schematic, commit aebc030) was run once more with each setting below, on one
+thread, with the deck that signoff wrote for it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - access_ns
+     - split_mv
+     - swing_mv
+     - read_pj
+     - CPU time
+   * - gear, reltol 1e-4 (reference)
+     - 2.516
+     - 415.9
+     - 416.9
+     - 7.080
+     - 224 s
+   * - trap, reltol 1e-4
+     - 2.513
+     - 411.3
+     - 412.1
+     - 7.087
+     - 177 s
+   * - gear, default tolerances (the benches)
+     - 2.564
+     - 441.2
+     - 443.1
+     - 7.158
+     - 137 s
+   * - gear, reltol 2e-3
+     - 2.594
+     - 475.8
+     - 479.0
+     - 7.291
+     - 121 s
+   * - trap, default tolerances
+     - 2.669
+     - 510.7
+     - 514.9
+     - 7.315
+     - 138 s
+
+The last three rows ran five at a time on eight cores, the first two two at a time, so their CPU times are
+comparable only within each group. At the default tolerances gear reads the access time 2 % long and the
+swing 6 % high against the reference, both on the safe side of their limits, and the split 6 % high, which
+the split-over-sigma goals hold with a wide margin. trap at the same tolerances errs three to four times as
+far, and a looser reltol moves the figures further for 12 % less time, so neither was adopted.

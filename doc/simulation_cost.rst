@@ -50,6 +50,10 @@ Three changes were tried to bring the whole CI run within 180 CPU-minutes:
 * The offset bench stops its search at 1 mV, starts the read closer to the SE edge and loads SE with the
   other amplifiers' release stages only. A sample fell from about 21 to about 7.6 CPU-s, and the 450 samples
   of the offset rows take about 57 CPU-minutes.
+* Each run was ended at the clock edge of its last idle cycle, once every sample is taken. The read bench at
+  tt, 1.8 V kept every figure to the last digit and took 9 % fewer timepoints, but 113 s against 109 s, because
+  the timepoints left out are quiet ones and ngspice bypasses the devices that do not move there. The change
+  was not kept.
 * Looser solver settings were measured and not adopted. vntol = 1e-4 with abstol = 1e-10 made the checkerboard
   at ff_hot, 1.98 V only 2.5 % faster, and a maximum step of a twentieth of the cycle made read_fast 8 % faster
   but moved its split by 18 mV.

@@ -41,7 +41,7 @@ times as long as on the schematic array: read_fast at ss_cold, 1.62 V ran for 12
 75cf3d7), the checkerboard at ff_hot, 1.98 V for 266 s (commit 64b0ffe), and the march at tt, 1.8 V for
 1,153 s.
 
-Three changes were tried to bring the whole CI run within 180 CPU-minutes:
+Four changes were tried to bring the whole CI run within 180 CPU-minutes:
 
 * The write-margin bench now steps the word line to half the supply and ramps it from there, with a 5 ns
   output step, and its analysis fell from 40.6 to 10.1 s a sample. ngspice still needs 16 to 21 s to set up

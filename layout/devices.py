@@ -211,3 +211,9 @@ def tap(cell, kind, x0, y0, x1, y1):
         grow_x = max(WELL, (NWELL_WIDTH - (x1 - x0)) / 2)
         grow_y = max(WELL, (NWELL_WIDTH - (y1 - y0)) / 2)
         rect(cell, NWELL, x0 - grow_x, y0 - grow_y, x1 + grow_x, y1 + grow_y)
+
+
+def cut(cell, layer, x, y):
+    """One contact or via of the given layer centred at (x, y), for wires drawn apart that enclose it."""
+    size = CONTACT if layer in (LICON, MCON) else {VIA: 0.15, VIA2: 0.2, VIA3: 0.2}[layer]
+    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)

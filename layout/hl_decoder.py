@@ -26,6 +26,7 @@ R1, R2, R3 = 0.82, 1.65, 2.45
 
 TRACK = 0.13
 STRAP = 0.14
+PITCH = 0.42
 GAP = 1.14
 
 
@@ -435,13 +436,13 @@ def decoder():
     library.add(row, pre, inv, top)
 
     # address lanes on the left, rows stacked at twice the array pitch, their top row level with the array's
-    lane = {f"PL{k}B": 0.5 + 0.5 * k for k in range(4)}
-    lane.update({f"PH{k}B": 2.5 + 0.5 * k for k in range(4)})
-    left = 4.6
+    lane = {f"PL{k}B": 0.45 + PITCH * k for k in range(4)}
+    lane.update({f"PH{k}B": 0.45 + PITCH * (4 + k) for k in range(4)})
+    left = 0.45 + PITCH * 7 + 0.6
     bottom = ROWS * ROW_PITCH - ROWS * CELL
     top_edge = ROWS * ROW_PITCH
     fan = left + width
-    right = fan + 0.45 + 0.5 * (2 * ROWS - 1) + 0.75
+    right = fan + 0.45 + PITCH * (2 * ROWS - 1) + 0.75
     sources = []
     for index in range(ROWS):
         to_top = place(top, row, left, bottom + index * CELL, index % 2 == 1)
@@ -460,13 +461,13 @@ def decoder():
         source = sources[index]
         word = index * ROW_PITCH + (0.385 if index % 2 == 0 else ROW_PITCH - 0.385)
         ground = index * ROW_PITCH + ROW_PITCH / 2
-        column = fan + 0.45 + 0.5 * 2 * (ROWS - 1 - index)
+        column = fan + 0.45 + PITCH * 2 * (ROWS - 1 - index)
         rect(top, MET1, fan - 0.1, source - TRACK, column + 0.16, source + TRACK)
         rect(top, MET1, column - 0.16, word - TRACK, right, word + TRACK)
         cut(top, VIA, column, source)
         cut(top, VIA, column, word)
         m2(top, column, source, word)
-        column += 0.5
+        column += PITCH
         rect(top, MET3, fan - 0.2, source - 0.165, column + 0.2, source + 0.165)
         rect(top, MET3, column - 0.2, ground - 0.165, right, ground + 0.165)
         if abs(ground - source) < 0.6:

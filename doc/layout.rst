@@ -234,3 +234,103 @@ wiring below, summed over every capacitor that touches a net.
      - 1.88, 2.36
    * - Q
      - 0.88
+
+Row decoder
+-----------
+
+hl_decoder is 76.52 by 63.13 um (4830 um2). Its row cell, hl_decoder_row, is 58.31 by 3.16 um, two row pitches
+tall, and holds one row's nor2 select, the WL and read nand2 gates, the pull-up gate nand2, the tail inverter,
+the RWLB pull-down, pull-up and keeper, and the WL driver. The n devices sit below the middle of the cell and the
+p devices above it, so the n and p devices of each gate are stacked and share one metal 1 link between their
+gate contacts. The cell is placed sixteen times in a column, mirrored in alternate rows so that neighbours share
+the VSS and VDD rails and their taps. The column runs from 25.28 um below the array's first row to the top of
+its last row, and a fan-out on the right brings each cell's WL and RWLB to its row. The predecoders and the WDEN
+inverter sit in one band below the rows.
+
+A cell of one row pitch was not used. Its n and p devices would have to stand side by side in separate well
+strips, about 90 um long, and about ten nets would share three metal 1 tracks. The cell is at twice the pitch
+instead, and its 16 rows take 50.6 um of height beside the array and the column circuits below it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Devices
+     - Drawn
+   * - select (nor2)
+     - XPSA, XPSB, XNSA, XNSB
+     - left edge, PLB and PHB from the address lanes
+   * - WL and read nand2
+     - XPWA to XNWB, XPRA to XNRB
+     - series pairs share their middle column
+   * - pull-up gate nand2, tail inverter
+     - XPUA to XNUB, XPTG, XNTG
+     - WDENB lane over the nand2's right gate
+   * - RWLB pull-down
+     - XNTAIL
+     - four parts of 8 fingers (0.75 / 0.5 um) between p-taps
+   * - RWLB pull-up, keeper, WL pull-up
+     - XPUP, XPKEEP, XPWL
+     - above the pull-down, XPWL as two parts of 8 fingers
+   * - WL pull-down
+     - XNWL
+     - right edge
+
+Inside the cell, metal 1 carries the rails, four tracks for source and drain nets and the gate links. Metal 3
+carries the nets between stages on three tracks (SEL and then PUG, WLB, and RDB and then RWLB), and metal 2
+only runs vertically: the links from the n drains to the p drains, the drops from metal 3 to the gates, the
+supply straps and the lanes of WLEN_W, WLEN_R and WDENB, which cross every row above their own gate contacts.
+The address lanes PL0B to PL3B and PH0B to PH3B run on metal 2 at the left edge, and each row takes PLB on
+metal 1 and PHB on metal 3 from its own pair of lanes, the row index being four times the PH index plus the PL
+index, as in the schematic. Every p-tap and
+n-tap sits in a gap between devices on the rail it feeds. The device farthest from a tap is 5.8 um away.
+
+The fan-out gives each row two metal 2 columns at a pitch of 0.42 um, the top row nearest the cells. WL leaves
+the cell on metal 1 and RWLB on metal 3, both 0.82 um from the cell's VSS edge, and each reaches the right edge
+at the array's position of its row, WL on metal 1 0.385 um from the row's bitline edge and RWLB on metal 3
+centred in the row. The right edge is x = 76.52 um and the rows keep the
+array's y, so the block abuts the array's left edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Shape
+   * - WL0 to WL15
+     - metal 1, 0.26 um
+     - right edge, on the array's word-line strap
+   * - RWLB0 to RWLB15
+     - metal 3, 0.33 um
+     - right edge, on the array's row ground
+   * - A0, A1 (A2, A3)
+     - metal 3, 0.33 um
+     - first and third address tracks under the low (high) predecoder
+   * - WLEN_W, WLEN_R, WDEN
+     - metal 2, 0.28 um
+     - vertical, ending at the bottom of the block
+   * - VDD, VSS
+     - metal 3, 0.6 um
+     - straps across the block between the rows and the predecoders
+
+Extraction (``signoff extract signoff/hl_array.toml hl_decoder``, capacitance only) gives the wiring below,
+summed over every capacitor that touches a net. The fan-out makes the word lines and row grounds of the lower
+rows the longest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+   * - WL0, WL15
+     - 12.0, 7.1
+   * - RWLB2, RWLB15
+     - 18.6, 13.6
+   * - WLB, TG in row 0
+     - 13.1, 14.9
+   * - SEL, RDB, PUG in row 0
+     - 4.5, 6.0, 4.7
+   * - PL0B to PL3B, PH0B to PH3B
+     - 24.9 to 28.5
+   * - WLEN_W, WLEN_R, WDENB
+     - 27.4, 24.7, 27.3

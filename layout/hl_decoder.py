@@ -6,8 +6,8 @@ from pathlib import Path
 
 import gdstk
 
-from devices import (LI, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, PSDM, VIA, VIA2, cut, footprint, label, mos,
-                     rect, snap, tap)
+from devices import (END_COLUMN, LI, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, PSDM, VIA, VIA2, cut, footprint,
+                     label, mos, rect, snap, tap)
 from hl_array import HEIGHT as ROW_PITCH
 
 ROWS = 16
@@ -28,6 +28,9 @@ TRACK = 0.13
 STRAP = 0.14
 PITCH = 0.42
 GAP = 1.14
+
+# offset of a device that shares its neighbour's last source/drain column
+SHARED = 2 * END_COLUMN
 
 
 def nmos(cell, x, w, l, fingers):
@@ -66,7 +69,7 @@ def m3(cell, x0, x1, y):
 
 
 def pins(cell, devices, y):
-    """Contacts of (device, column) pairs to one metal 1 track, which is drawn across them and returned."""
+    """Contacts of (device, column) pairs at height y; returns the x extent of the columns."""
     xs = []
     for device, index in devices:
         contact(cell, device, index, y)
@@ -104,7 +107,10 @@ def output(cell, x, low, high, track=None):
 
 
 def tap_gap(cell, x, strap=None):
-    """P-tap on the VSS rail and n-tap on the VDD rail, both shared with the mirrored neighbours."""
+    """P-tap on the VSS rail and n-tap on the VDD rail, both shared with the mirrored neighbours.
+
+    Returns the two tap implants, which the cell's implant bands leave out.
+    """
     tap(cell, "p", x - 0.3, -0.145, x + 0.3, 0.145)
     tap(cell, "n", x - 0.3, CELL - 0.145, x + 0.3, CELL + 0.145)
     cut(cell, MCON, x, 0)
@@ -128,7 +134,7 @@ def row_cell():
     taps += tap_gap(cell, GAP / 2)
     x = GAP
     psa = pmos(cell, x, 2, 0.25, 4)
-    psb = pmos(cell, x + psa.width - 0.29, 2, 0.25, 4)
+    psb = pmos(cell, x + psa.width - SHARED, 2, 0.25, 4)
     nsa = nmos(cell, centre(psa) - footprint(0.15) / 2, 0.65, 0.15, 1)
     nsb = nmos(cell, centre(psb) - footprint(0.15) / 2, 0.65, 0.15, 1)
     supply(cell, psa, (1, 3), "p")
@@ -144,6 +150,8 @@ def row_cell():
     jumper(cell, centre(psa))
     jumper(cell, centre(psb))
     pin_plb, pin_phb = centre(psa), centre(psb)
+
+    # PLB enters on metal 1, PHB on metal 3 and then metal 2 over the PLB gate link
     m1(cell, 0.16, pin_plb, TN)
     rect(cell, MET2, 0, GATE - STRAP, pin_phb + 0.17, GATE + STRAP)
     cut(cell, VIA, pin_phb, GATE)
@@ -153,9 +161,9 @@ def row_cell():
 
     # WL nand2: SEL and WLEN_W, WLB out on R3
     pwa = pmos(cell, x, 2.5, 0.15, 4)
-    pwb = pmos(cell, x + pwa.width - 0.29, 2.5, 0.15, 4)
+    pwb = pmos(cell, x + pwa.width - SHARED, 2.5, 0.15, 4)
     nwb = nmos(cell, x, 3, 0.15, 4)
-    nwa = nmos(cell, x + nwb.width - 0.29, 3, 0.15, 4)
+    nwa = nmos(cell, x + nwb.width - SHARED, 3, 0.15, 4)
     supply(cell, pwa, (0, 2, 4), "p")
     supply(cell, pwb, (2, 4), "p")
     supply(cell, nwb, (1, 3), "n")
@@ -177,7 +185,7 @@ def row_cell():
     straps.append((x + GAP / 2 - 0.27, "VDD"))
     x += GAP - 0.27
     nrb = nmos(cell, x, 2, 0.15, 4)
-    nra = nmos(cell, x + nrb.width - 0.29, 2, 0.15, 4)
+    nra = nmos(cell, x + nrb.width - SHARED, 2, 0.15, 4)
     pra = pmos(cell, centre(nrb) - footprint(0.15, 2) / 2, 1.5, 0.15, 2)
     prb = pmos(cell, centre(nra) - footprint(0.15, 2) / 2, 1.5, 0.15, 2)
     supply(cell, pra, (0, 2), "p")
@@ -200,7 +208,7 @@ def row_cell():
 
     # pull-up gate nand2: RDB and WDENB, PUG out on R2
     pua = pmos(cell, x, 1, 0.25, 2)
-    pub = pmos(cell, x + pua.width - 0.29, 2, 0.25, 4)
+    pub = pmos(cell, x + pua.width - SHARED, 2, 0.25, 4)
     nub = nmos(cell, centre(pua) - footprint(0.15, 2) / 2, 1.5, 0.15, 2)
     nua = nmos(cell, centre(pub) - footprint(0.15, 2) / 2, 1.5, 0.15, 2)
     supply(cell, pua, (0, 2), "p")
@@ -226,7 +234,7 @@ def row_cell():
     ntg = nmos(cell, centre(ptg) - footprint(0.15, 8) / 2, 4, 0.15, 8)
     supply(cell, ptg, range(0, 9, 2), "p")
     supply(cell, ntg, range(0, 9, 2), "n")
-    tail_gate = ptg.sd[7] + 0.53
+    tail_gate = ptg.sd[8]
     left, _ = pins(cell, [(ptg, index) for index in range(1, 9, 2)], T4)
     m1(cell, left, tail_gate, T4)
     left, _ = pins(cell, [(ntg, index) for index in range(1, 9, 2)], T2)
@@ -259,6 +267,8 @@ def row_cell():
     m1(cell, tail_gate, centre(parts[-1]), TN)
     m3(cell, parts[0].sd[1], x, R1)
 
+
+    # RWLB pull-up and keeper over the first part
     pup = pmos(cell, parts[0].bbox[0] + 0.1, 6, 0.15, 8)
     keeper = pmos(cell, pup.bbox[2] + 0.27, 0.42, 1, 1)
     supply(cell, pup, range(0, 9, 2), "p")
@@ -271,12 +281,15 @@ def row_cell():
     pad(cell, centre(pup), TP)
     land(cell, centre(pup), R2, TP)
     m3(cell, pull_gate, centre(pup), R2)
+
+    # keeper gate to the VSS rail through metal 2, which passes the TG track on metal 1
     pad(cell, centre(keeper), TP)
     cut(cell, VIA, centre(keeper), TP)
     cut(cell, VIA, centre(keeper), 0)
     m2(cell, centre(keeper), 0, TP)
     rect(cell, MET1, centre(keeper) - 0.16, -TRACK, centre(keeper) + 0.16, TRACK)
 
+    # WL pull-up in two parts over the middle of the pull-down
     pulls = [pmos(cell, device.bbox[0] + 1.0, 5, 0.25, 8) for device in parts[1:3]]
     for device in pulls:
         supply(cell, device, range(0, 9, 2), "p")
@@ -323,7 +336,7 @@ def frame(cell, right_edge, taps):
 
 
 def inverter(cell, x, p_size, n_size):
-    """Inverter with the p device at x; returns the gate x and the output x, both reached from metal 2."""
+    """Inverter with the p device at x; returns the gate x, the output x and the next free x."""
     (pw, pl, pf), (nw, nl, nf) = p_size, n_size
     p = pmos(cell, x, pw, pl, pf)
     n = nmos(cell, centre(p) - footprint(nl, nf) / 2, nw, nl, nf)

@@ -323,14 +323,14 @@ rows the longest.
    * - Net
      - Wiring (fF)
    * - WL0, WL15
-     - 12.0, 7.1
+     - 12.5, 6.9
    * - RWLB2, RWLB15
-     - 18.6, 13.6
+     - 19.1, 13.3
    * - WLB, TG in row 0
      - 13.1, 14.9
    * - SEL, RDB, PUG in row 0
      - 4.5, 6.0, 4.7
    * - PL0B to PL3B, PH0B to PH3B
-     - 24.9 to 28.5
+     - 25.4 to 32.7
    * - WLEN_W, WLEN_R, WDENB
      - 27.4, 24.7, 27.3

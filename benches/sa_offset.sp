@@ -34,11 +34,13 @@ Vclk_in CLK_IN 0 PWL(0 0 20p 0 30p {vdd})
 Xclk_buf CLK_IN 0 0 VDRV VDRV CLK_BUF sky130_fd_sc_hd__buf_2
 Cclk_buf CLK_BUF 0 {1.5f + 12f*sw_fox_cap}
 Vfast_in FAST_IN 0 PWL(0 {vdd} {tap_at} {vdd} {tap_at+10p} {fast ? 0 : vdd})
-Xfast_buf FAST_IN 0 0 VDRV VDRV FAST11 sky130_fd_sc_hd__buf_2
+Xfast_buf FAST_IN 0 0 VDRV VDRV FAST9 sky130_fd_sc_hd__buf_2
 Vslow_in SLOW_IN 0 PWL(0 {vdd} {tap_at} {vdd} {tap_at+10p} {fast ? vdd : 0})
-Xslow_buf SLOW_IN 0 0 VDRV VDRV SLOW9 sky130_fd_sc_hd__buf_2
+Xslow_buf SLOW_IN 0 0 VDRV VDRV SLOW7 sky130_fd_sc_hd__buf_2
 
-* fast section, taps 12 and 18
+* fast section, taps 10 and 18
+Xfast9 FAST9 0 0 VDD VDD FAST10 sky130_fd_sc_hd__inv_1
+Xfast10 FAST10 0 0 VDD VDD FAST11 sky130_fd_sc_hd__inv_1
 Xfast11 FAST11 0 0 VDD VDD FAST12 sky130_fd_sc_hd__inv_1
 Xfast12 FAST12 0 0 VDD VDD FAST13 sky130_fd_sc_hd__inv_1
 Xfast13 FAST13 0 0 VDD VDD FAST14 sky130_fd_sc_hd__inv_1
@@ -47,16 +49,20 @@ Xfast15 FAST15 0 0 VDD VDD FAST16 sky130_fd_sc_hd__inv_1
 Xfast16 FAST16 0 0 VDD VDD FAST17 sky130_fd_sc_hd__inv_1
 Xfast17 FAST17 0 0 VDD VDD FAST18 sky130_fd_sc_hd__inv_1
 Xfast18 FAST18 0 0 VDD VDD FAST19 sky130_fd_sc_hd__inv_1
-Cfast12 FAST12 0 2.9f
+Cfast10 FAST10 0 2.9f
+Cfast11 FAST11 0 2.2f
+Cfast12 FAST12 0 2.2f
 Cfast13 FAST13 0 2.2f
-Cfast14 FAST14 0 2.2f
+Cfast14 FAST14 0 2.9f
 Cfast15 FAST15 0 2.2f
-Cfast16 FAST16 0 2.2f
+Cfast16 FAST16 0 2.9f
 Cfast17 FAST17 0 2.2f
 Cfast18 FAST18 0 3.6f
 Cfast19 FAST19 0 2.2f
 
-* low-power section, taps 10 and 18
+* low-power section, taps 8 and 18
+Xslow7 SLOW7 0 0 VDD VDD SLOW8 sky130_fd_sc_hd__inv_1
+Xslow8 SLOW8 0 0 VDD VDD SLOW9 sky130_fd_sc_hd__inv_1
 Xslow9 SLOW9 0 0 VDD VDD SLOW10 sky130_fd_sc_hd__inv_1
 Xslow10 SLOW10 0 0 VDD VDD SLOW11 sky130_fd_sc_hd__inv_1
 Xslow11 SLOW11 0 0 VDD VDD SLOW12 sky130_fd_sc_hd__inv_1
@@ -67,11 +73,13 @@ Xslow15 SLOW15 0 0 VDD VDD SLOW16 sky130_fd_sc_hd__inv_1
 Xslow16 SLOW16 0 0 VDD VDD SLOW17 sky130_fd_sc_hd__inv_1
 Xslow17 SLOW17 0 0 VDD VDD SLOW18 sky130_fd_sc_hd__inv_1
 Xslow18 SLOW18 0 0 VDD VDD SLOW19 sky130_fd_sc_hd__inv_1
-Cslow10 SLOW10 0 2.9f
+Cslow8 SLOW8 0 2.9f
+Cslow9 SLOW9 0 2.2f
+Cslow10 SLOW10 0 2.2f
 Cslow11 SLOW11 0 2.2f
-Cslow12 SLOW12 0 2.2f
+Cslow12 SLOW12 0 2.9f
 Cslow13 SLOW13 0 2.2f
-Cslow14 SLOW14 0 2.2f
+Cslow14 SLOW14 0 2.9f
 Cslow15 SLOW15 0 2.2f
 Cslow16 SLOW16 0 2.9f
 Cslow17 SLOW17 0 2.2f
@@ -79,7 +87,7 @@ Cslow18 SLOW18 0 2.9f
 Cslow19 SLOW19 0 2.2f
 
 * sense start, read end, done and go
-Xsense_start FAST12 SLOW10 0 0 VDD VDD SENSE_START sky130_fd_sc_hd__or2_2
+Xsense_start FAST10 SLOW8 0 0 VDD VDD SENSE_START sky130_fd_sc_hd__or2_2
 Xread_end FAST18 SLOW18 0 0 VDD VDD READ_END_B sky130_fd_sc_hd__nor2_1
 
 Xsequence_end 0 READ_END_B VDD 0 0 VDD VDD SEQUENCE_END sky130_fd_sc_hd__o21ai_0

@@ -18,16 +18,16 @@ module hl_ctrl (
   // Every count but the read pulse must be even so that each tap is in phase with the chain input.
   // An odd read pulse is taken from the inverted tap, one stage shorter than the shortest even one.
   localparam int FAST_READ_PULSE     = 1;
-  localparam int FAST_SENSE_DELAY    = 11;
-  localparam int FAST_SENSE_WIDTH    = 6;
+  localparam int FAST_SENSE_DELAY    = 9;
+  localparam int FAST_SENSE_WIDTH    = 8;
   localparam int FAST_WRITE_PULSE    = 14;
   localparam int FAST_DRIVE_HOLD     = 2;
   localparam int FAST_WRITE_RECOVERY = 4;
 
   // chain stages between taps, low-power section
   localparam int SLOW_READ_PULSE     = 2;
-  localparam int SLOW_SENSE_DELAY    = 8;
-  localparam int SLOW_SENSE_WIDTH    = 8;
+  localparam int SLOW_SENSE_DELAY    = 6;
+  localparam int SLOW_SENSE_WIDTH    = 10;
   localparam int SLOW_WRITE_PULSE    = 12;
   localparam int SLOW_DRIVE_HOLD     = 2;
   localparam int SLOW_WRITE_RECOVERY = 4;

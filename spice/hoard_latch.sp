@@ -29,27 +29,19 @@ xcolumn14 bl14 blb14 dq14 Q14 pch_b wden se VDD VSS hl_column
 xcolumn15 bl15 blb15 dq15 Q15 pch_b wden se VDD VSS hl_column
 
 * periphery wire loads
-* The lengths follow the drawn array's pitch, with the controller at the lower left corner, the decoder
-* to the left of the rows and the column slices below the columns at the column pitch. Each load is
-* scaled by the kit's sw_fox_cap, so that it follows the corner's cap setting.
-* drawn cell pitch of layout/hl_array.py, along a row and along a column (um)
+* The lengths follow the drawn blocks, with the controller at the lower left corner beside the decoder's
+* address and enable inputs, the decoder to the left of the rows and the column slices below the columns at
+* the column pitch. The decoder's extraction holds its own address and enable lanes. Each load is scaled by
+* the kit's sw_fox_cap, so that it follows the corner's cap setting.
+* drawn cell pitch of layout/hl_array.py along a row, drawn width of layout/hl_decoder.py (um)
 .param column_pitch = 6.82
-.param row_pitch = 1.58
-.param decoder_width = 20
+.param decoder_width = 76.52
 .param wire_per_um = 0.16f
 
 * control lines across the columns
 cpch_b pch_b VSS {wire_per_um*sw_fox_cap*(decoder_width + 16*column_pitch)}
 cse se VSS {wire_per_um*sw_fox_cap*(decoder_width + 16*column_pitch)}
-cwden wden VSS {wire_per_um*sw_fox_cap*(decoder_width + 16*column_pitch + 16*row_pitch)}
-
-* word-line enables up the decoder, address into the predecoders
-cwlen_w wlen_w VSS {wire_per_um*sw_fox_cap*16*row_pitch}
-cwlen_r wlen_r VSS {wire_per_um*sw_fox_cap*16*row_pitch}
-caq0 aq0 VSS {wire_per_um*sw_fox_cap*decoder_width}
-caq1 aq1 VSS {wire_per_um*sw_fox_cap*decoder_width}
-caq2 aq2 VSS {wire_per_um*sw_fox_cap*decoder_width}
-caq3 aq3 VSS {wire_per_um*sw_fox_cap*decoder_width}
+cwden wden VSS {wire_per_um*sw_fox_cap*(decoder_width + 16*column_pitch)}
 
 * write data to each column
 cdq0 dq0 VSS {wire_per_um*sw_fox_cap*(decoder_width + 0.5*column_pitch)}

@@ -7,8 +7,8 @@ from types import SimpleNamespace
 
 import gdstk
 
-from devices import (LI, LICON, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, PSDM, VIA, label, mos, rect, snap,
-                     stack, tap)
+from devices import (LI, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, PSDM, VIA, footprint, label, mos,
+                     poly_contact, rect, snap, stack, tap)
 
 WIDTH = 6.82
 AXIS = WIDTH / 2
@@ -51,7 +51,7 @@ class Half:
         return offsets(right)
 
     def middle(self, kind, y, w, l, fingers=1, gate="top", lvt=False):
-        length = snap(0.57 + fingers * l + (fingers - 1) * 0.28)
+        length = footprint(l, fingers)
         return offsets(mos(self.cell, kind, AXIS - length / 2, y, w, l, fingers, gate, lvt))
 
     def mcon(self, d, y, mirror=True):
@@ -202,15 +202,15 @@ def draw():
     column(half, input_pair.sd[2], bar_top, pair_y)
     pair_top = pair_y + 1.5
     gate_y = pair_top + PAD
-    for x0, x1 in input_pair.gates[1:]:
-        centre = (x0 + x1) / 2
-        half.rect(POLY, x0, pair_top, x1, gate_y + 0.165)
-        half.rect(LICON, centre - 0.085, gate_y - 0.085, centre + 0.085, gate_y + 0.085)
-        half.rect(NPC, centre - 0.185, gate_y - 0.185, centre + 0.185, gate_y + 0.185)
-        half.rect(LI, centre - 0.085, gate_y - 0.165, centre + 0.085, gate_y + 0.165)
-        half.mcon(centre, gate_y)
-        half.rect(MET1, centre - 0.145, gate_y - 0.13, BITLINE + 0.16, gate_y + 0.13)
-        half.via(BITLINE, gate_y)
+    # the contacts sit on the outer part of each gate, clear of TAIL on the axis
+    x0, x1 = input_pair.gates[1]
+    contact = x1 - 0.165
+    half.rect(POLY, x0, pair_top, x1, gate_y + 0.165)
+    poly_contact(cell, AXIS + contact, gate_y)
+    poly_contact(cell, AXIS - contact, gate_y)
+    half.mcon(contact, gate_y)
+    half.rect(MET1, contact - 0.145, gate_y - 0.13, BITLINE + 0.16, gate_y + 0.13)
+    half.via(BITLINE, gate_y)
 
     # tail, centred, its drain on the pair's middle column
     tail_y = pair_top + 0.85
@@ -237,7 +237,7 @@ def draw():
     link_y = kn_top + 0.3
     drains = []
     for centre, wn, lnmos, wp, lpmos, side in chain:
-        lengths = (snap(0.57 + lnmos), snap(0.57 + lpmos))
+        lengths = (footprint(lnmos), footprint(lpmos))
         nmos = offsets(mos(cell, "n", AXIS + centre - lengths[0] / 2, kn_top - wn, wn, lnmos, gate="top"))
         pmos = offsets(mos(cell, "p", AXIS + centre - lengths[1] / 2, kp, wp, lpmos, gate="bottom"))
         half.centre(POLY, centre - 0.135, kn_top + 0.13, centre + 0.135, kp - 0.13)

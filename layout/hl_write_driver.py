@@ -6,8 +6,8 @@ from pathlib import Path
 
 import gdstk
 
-from devices import (LI, LICON, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, PSDM, VIA, label, mos, rect, snap,
-                     stack, tap)
+from devices import (LI, MCON, MET1, MET2, MET3, NSDM, NWELL, POLY, PSDM, VIA, footprint, label, mos, poly_contact,
+                     rect, stack, tap)
 
 WIDTH = 6.82
 AXIS = WIDTH / 2
@@ -66,9 +66,7 @@ def gate_contact(cell, device, x, edge, sign):
     """Extra contact on the gate bar of an output device, dropped from metal 2."""
     y = edge + sign * 0.32
     if abs(x - (device.gates[0][0] + device.gates[-1][1]) / 2) > 0.4:
-        rect(cell, LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-        rect(cell, NPC, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-        rect(cell, LI, x - 0.165, y - 0.1, x + 0.165, y + 0.1)
+        poly_contact(cell, x, y)
     mcon(cell, x, y)
     stack(cell, x, y, MET1, MET2)
     return y
@@ -91,7 +89,7 @@ class Stripe:
 
     def device(self, kind, centre, w, l, fingers=1):
         height = w / fingers
-        length = snap(0.57 + fingers * l + (fingers - 1) * 0.28)
+        length = footprint(l, fingers)
         near, far = (-0.5, -0.5 - height) if kind == "n" else (0.5, 0.5 + height)
         toward_gap = (kind == "n") == (self.sign > 0)
         device = mos(self.cell, kind, centre - length / 2, min(self.y(near), self.y(far)), w, l, fingers,

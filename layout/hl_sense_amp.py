@@ -7,7 +7,7 @@ from types import SimpleNamespace
 
 import gdstk
 
-from devices import (LI, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, PSDM, VIA, footprint, label, mos,
+from devices import (LI, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, POLY, PSDM, VIA, footprint, label, mos,
                      poly_contact, rect, snap, stack, tap)
 
 WIDTH = 6.82
@@ -282,7 +282,14 @@ def draw():
     # supply straps and bitlines
     half.rect(MET2, VSS_TRACK - 0.13, 0, VSS_TRACK + 0.13, top)
     half.rect(MET2, VDD_TRACK - 0.13, 0, VDD_TRACK + 0.13, top)
-    half.rect(MET2, BITLINE - 0.13, gate_y - 0.16, BITLINE + 0.13, top)
+
+    # BL and BLB cross the control chain on metal 4, where its switching nodes reach them equally little
+    low, high = tail_top + 0.3, t3 + TAP_HEIGHT / 2
+    half.rect(MET2, BITLINE - 0.13, gate_y - 0.16, BITLINE + 0.13, low + 0.185)
+    half.stack(BITLINE, low, MET2, MET4)
+    half.rect(MET4, BITLINE - 0.165, low - 0.365, BITLINE + 0.165, high + 0.365)
+    half.stack(BITLINE, high, MET2, MET4)
+    half.rect(MET2, BITLINE - 0.13, high - 0.185, BITLINE + 0.13, top)
 
     # implants and wells over whole rows
     rect(cell, NSDM, 0, on_top - 0.84 - 0.125, WIDTH, on_top + 0.125)

@@ -234,3 +234,115 @@ wiring below, summed over every capacitor that touches a net.
      - 1.88, 2.36
    * - Q
      - 0.88
+
+Sense amplifier
+---------------
+
+hl_sense_amp is 6.82 by 17.75 um, one column pitch wide, and its two halves are mirror images about the column's
+axis. The BL half lies on the left. From the bottom edge up, the block holds the output buffers, the PMOS row of
+the latch with its precharge devices and equalisers, the latch NMOS, the input pair, the tail, and at the top
+the sense-enable chain (hl_sense_release and hl_sense_tail, which LVS flattens into the block). Substrate and
+well taps run across the column between these rows, so no device is more than about 5 um from a tap of its own
+well. The supplies run on metal 2 down both edges and tie every tap row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Drawn
+   * - Xin_bl, Xin_blb
+     - one diffusion on the axis, TAIL in its middle column, X and XB at its ends, gates contacted towards the tail
+   * - Xtail
+     - two fingers on the axis above the input pair
+   * - Xlatch_n, Xlatch_nb
+     - two fingers each, X or XB in the middle column, gate contacted towards the latch PMOS
+   * - Xlatch_p, Xpre_decide, Xpre_x and their mirrors
+     - one PMOS row, the two precharge devices of a side on one diffusion with VDD in the middle
+   * - Xequal_out, Xequal_mid
+     - on the axis in the two PMOS rows, their gates joined through one poly contact to the RELEASE bar
+   * - Xbuffer_*, Xout_*
+     - two inverters a side in a row of their own, the output inverter nearer the axis
+   * - hl_sense_release, hl_sense_tail
+     - four inverters in a row across the column, the first and last symmetric about the axis
+
+RELEASE comes down the axis on metal 2 to a local-interconnect bar that joins the gates of the four precharge
+devices and the two equalisers. SE_TAIL reaches the tail gate on metal 1 down the axis. The cross-coupling of
+the latch cannot be mirrored, because the wire from DECIDE to the left-hand gates and the wire from DECIDE_B to
+the right-hand gates must cross. DECIDE runs on the lower of two metal 1 tracks between the latch rows and
+DECIDE_B on the upper one. Every stub to these tracks spans both of them in local interconnect, and the metal 2
+drops of DECIDE and DECIDE_B to the output buffers start at the same height. BL and BLB cross the
+sense-enable chain on metal 4, because on metal 2 SE_TAIL coupled 0.074 fF to BLB against 0.014 fF to BL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Shape
+   * - BL, BLB
+     - metal 2, 0.26 um (metal 4 over the sense-enable chain)
+     - from the top edge down to the input gates, at 1.225 and 5.595 um as in column 0 of the array
+   * - SAOB, SAO
+     - metal 2, 0.26 um
+     - from the output inverters down to the bottom edge, at 2.625 and 4.195 um
+   * - SE
+     - metal 3, 0.4 um
+     - rail across the column over the sense-enable chain
+   * - VSS, VDD
+     - metal 2, 0.26 um
+     - down both edges through the whole block, VSS at 0.23 and 6.59 um, VDD at 0.63 and 6.19 um
+
+Write driver
+------------
+
+hl_write_driver is 6.82 by 36.28 um. Each output device spans the column: the BL and BLB pull-downs are ten
+fingers of 2 um, and the pull-ups twelve fingers of 6 um, so the bitline takes the odd columns and the supply
+the even ones. Metal 1 bars across the fingers join each terminal, the supply bars to the edge straps and the
+bitline bar to its metal 2 bitline. From the bottom edge up, the block holds the BL pull-down, the BLB
+pull-down, the write-zero stripe, the write-one stripe, the BL pull-up and the BLB pull-up. The two stripes are
+mirror images in y around a shared n-tap. Each holds the NAND of WDEN with D (or DB), its inverter and the gate
+driver of one pull-up, with the NMOS and PMOS of every stage facing across a channel that carries the gate
+contacts. The data inverter sits in the write-one stripe, and DB runs down to the write-zero stripe on metal 1.
+ONE, ZERO, UPBL and UPBLB reach the output gates on metal 2 tracks between the bitlines. The pull-ups are tapped
+from above only, so their lower edge lies 6.3 um from an n-tap. The schematic's junction areas assume 16
+pull-up and 8 pull-down fingers. The drawn fingers give 12.9 um2 and 98.2 um of drain junction on each of BL and
+BLB in extraction, against 13.3 um2 and 99.0 um in the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Shape
+   * - BL, BLB
+     - metal 2, 0.26 um
+     - through the whole block, at 1.225 and 5.595 um
+   * - D, WDEN
+     - metal 3, 0.4 um
+     - rails across the column over the channels of the write-one and write-zero stripes
+   * - VSS, VDD
+     - metal 2, 0.26 um
+     - down both edges through the whole block, at the x positions of hl_sense_amp
+
+Extraction (``signoff extract signoff/hl_array.toml hl_sense_amp hl_write_driver``, capacitance only) gives the
+wiring below, summed over every capacitor that touches a net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+   * - DECIDE, DECIDE_B
+     - 3.69, 3.68
+   * - X, XB
+     - 1.65, 1.65
+   * - DRIVE, DRIVE_B
+     - 1.06, 1.06
+   * - SAO, SAOB
+     - 0.61, 0.61
+   * - BL, BLB in hl_sense_amp
+     - 1.67, 1.67
+   * - BL, BLB in hl_write_driver
+     - 15.1, 15.6
+   * - ONE, ZERO
+     - 6.0, 4.5

@@ -295,7 +295,7 @@ sense-enable chain on metal 4, because on metal 2 SE_TAIL coupled 0.074 fF to BL
 Write driver
 ------------
 
-hl_write_driver is 6.82 by 36.28 um. Each output device spans the column: the BL and BLB pull-downs are ten
+hl_write_driver is 6.82 by 36.97 um. Each output device spans the column: the BL and BLB pull-downs are ten
 fingers of 2 um, and the pull-ups twelve fingers of 6 um, so the bitline takes the odd columns and the supply
 the even ones. Metal 1 bars across the fingers join each terminal, the supply bars to the edge straps and the
 bitline bar to its metal 2 bitline. From the bottom edge up, the block holds the BL pull-down, the BLB
@@ -303,10 +303,10 @@ pull-down, the write-zero stripe, the write-one stripe, the BL pull-up and the B
 mirror images in y around a shared n-tap. Each holds the NAND of WDEN with D (or DB), its inverter and the gate
 driver of one pull-up, with the NMOS and PMOS of every stage facing across a channel that carries the gate
 contacts. The data inverter sits in the write-one stripe, and DB runs down to the write-zero stripe on metal 1.
-ONE, ZERO, UPBL and UPBLB reach the output gates on metal 2 tracks between the bitlines. The pull-ups are tapped
-from above only, so their lower edge lies 6.3 um from an n-tap. The schematic's junction areas assume 16
-pull-up and 8 pull-down fingers. The drawn fingers give 12.9 um2 and 98.2 um of drain junction on each of BL and
-BLB in extraction, against 13.3 um2 and 99.0 um in the schematic.
+ONE, ZERO, UPBL and UPBLB reach the output gates on metal 2 tracks between the bitlines. Each pull-up lies
+between two n-taps, so no device is more than about 3.5 um from a tap of its own well. The schematic's junction
+areas assume 16 pull-up and 8 pull-down fingers. The drawn fingers give 12.9 um2 and 98.2 um of drain junction
+on each of BL and BLB in extraction, against 13.3 um2 and 99.0 um in the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -343,6 +343,6 @@ wiring below, summed over every capacitor that touches a net.
    * - BL, BLB in hl_sense_amp
      - 1.67, 1.67
    * - BL, BLB in hl_write_driver
-     - 15.1, 15.6
+     - 15.2, 15.7
    * - ONE, ZERO
      - 6.0, 4.5

@@ -222,8 +222,10 @@ def draw():
     rect(cell, MET3, 0, zero.y(LINK) - 0.2, WIDTH, zero.y(LINK) + 0.2)
     rect(cell, MET3, 0, one.y(LINK) - 0.2, WIDTH, one.y(LINK) + 0.2)
 
-    # pmos outputs, 12 fingers of 6 um
-    up_bl_y = t4 + TAP_HEIGHT + 0.7
+    # pmos outputs, 12 fingers of 6 um, each between two well taps
+    t4_well = t4 + TAP_HEIGHT + 0.4
+    tap_row(cell, "n", t4_well, VDD_X)
+    up_bl_y = t4_well + TAP_HEIGHT + 0.65
     up_bl = mos(cell, "p", AXIS - 2.725, up_bl_y, 72, 0.15, fingers=12, gate="bottom")
     bars(cell, up_bl, [(up_bl_y + 3.0, BL_X)], VDD_X, [up_bl_y + 1.2, up_bl_y + 4.8])
     upbl_high = gate_contact(cell, up_bl, UPBL_X, up_bl_y, -1)
@@ -258,7 +260,7 @@ def draw():
     rect(cell, PSDM, 0, up_bl_y - 0.125, WIDTH, up_bl_y + 6.125)
     rect(cell, PSDM, 0, up_blb_y - 0.125, WIDTH, up_blb_y + 6.125)
     rect(cell, NWELL, 0, zero.y(0.32), WIDTH, one.y(0.32))
-    rect(cell, NWELL, 0, up_bl_y - 0.18, WIDTH, t6 + TAP_HEIGHT + 0.25)
+    rect(cell, NWELL, 0, t4_well - 0.25, WIDTH, t6 + TAP_HEIGHT + 0.25)
 
     # ports
     label(cell, MET2, "BL", BL_X, top - 0.2)

@@ -52,9 +52,11 @@ crossings: build
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the drawn array, then the macro; both run even when the first fails, and the worse exit code is kept
+# the drawn blocks, then the macro; both run even when the first fails, and the worse exit code is kept.
+# A run with every block extracted takes 5.3 GB and one of the macro's configuration 3.4 GB, so four and
+# six run at a time within 24 GB.
 signoff: build
-	signoff run $(ARRAY_CONFIG) -j 6; first=$$?; \
+	signoff run $(ARRAY_CONFIG) -j 4; first=$$?; \
 	signoff run $(CONFIG) -j 6; second=$$?; \
 	exit $$(( first > second ? first : second ))
 

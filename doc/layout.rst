@@ -1,12 +1,23 @@
-Bit-cell array layout
-=====================
+Layout
+======
 
-The array is the only drawn block of hoard-latch. layout/hl_array.py draws one cell, hl_bitcell, and places it
-16 by 16 into build/gds/hl_array.gds under the top cell hl_array (``make build`` runs it). The ordinary logic
-rules of SKY130 apply: the layout carries no SRAM marker and no rule exception, and it is clean in Magic's full
-rule deck and in the kit's KLayout deck. Magic's extraction matches spice/hl_array.sp in netgen, device sizes
-included. signoff/hl_array.toml signs the array off as a block of kind analog, and signoff/hoard_latch.toml
-simulates it extracted (capacitance only) in the macro benches.
+Every block of hoard-latch but the controller is drawn by a gdstk script in layout/ (``make build`` runs them
+into build/gds/): the bit-cell array, the precharge, the sense amplifier, the output latch and the write driver of
+a column slice, and the row decoder. The ordinary logic rules of SKY130 apply, with no SRAM marker and no rule
+exception, and every block is clean in Magic's full rule deck and in the kit's KLayout deck, and matches its
+schematic in netgen, device sizes included. The controller is built from kit cells and has not been through a
+placement flow.
+
+signoff/hl_array.toml checks every drawn block (drc, lvs, pex) and simulates its checkerboard with all of them
+extracted (capacitance only). signoff/hoard_latch.toml simulates the array, the precharge, the sense amplifier
+and the output latch extracted, and the decoder and write driver on their schematics, because their many
+fingers raise a macro run from 3.4 to 5.3 GB of memory (signoff/pending).
+
+Bit-cell array
+--------------
+
+layout/hl_array.py draws one cell, hl_bitcell, and places it 16 by 16 into build/gds/hl_array.gds under the top
+cell hl_array.
 
 .. figure:: hl_array_layout.png
 
@@ -14,7 +25,7 @@ simulates it extracted (capacitance only) in the macro benches.
    doc/plot_layout.py from build/gds/hl_array.gds.
 
 Cell
-----
+~~~~
 
 Word lines and row grounds run along a row (x), bitlines and supplies along a column (y). The cell is split at
 its vertical axis into a BL half and a BLB half. From the outer edge to the axis, each half holds the read
@@ -76,7 +87,7 @@ shared bitline contact through local interconnect, which keeps its drain junctio
      - pull-down sources and p-taps, once per two rows
 
 Array
------
+~~~~~
 
 Odd columns are mirrored about their left edge and odd rows about their lower edge, so neighbours share the
 bitline contacts, the supply contacts and the taps. Both ends of each column are bitline edges, where the shared
@@ -103,7 +114,7 @@ metal 2 inside the first row, WL0 to WL15 on metal 1 and RWLB0 to RWLB15 on meta
 VSS on their metal 3 straps.
 
 Taps and wells
---------------
+~~~~~~~~~~~~~~
 
 Every pair of rows shares one n-tap on the cell axis and two p-taps in the gaps beside the n-well, all on the
 supply edge and tied to the supply lines through their own contacts. No device is more than about 2 um from a
@@ -111,7 +122,7 @@ tap of its well, against the 15 um of the latch-up rules. The n-well is one stri
 across all rows, so no well spacing arises between rows.
 
 Symmetry
---------
+~~~~~~~~
 
 The two halves are mirror images for all eight devices, the bitline and row-ground contacts, the word-line
 poly and the supply contacts, so BL and BLB, the two read buffers and the two access devices see the same
@@ -120,7 +131,7 @@ from QB to the left-hand gate must cross. Q crosses the axis in metal 1 to the r
 back in local interconnect over both pull-up gates. Extraction gives 1.51 fF of wiring on Q and 1.32 fF on QB.
 
 Extracted line capacitance
---------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The wiring capacitance of each line is the sum of every extracted capacitor that touches it, to ground or to
 another net, from ``signoff extract signoff/hl_array.toml hl_array`` (build/extracted/hl_array.spice, Magic,

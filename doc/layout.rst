@@ -279,7 +279,7 @@ instead, and its 16 rows take 50.6 um of height beside the array and the column 
      - WDENB lane over the nand2's right gate
    * - RWLB pull-down
      - XNTAIL
-     - four parts of 8 fingers (0.75 / 0.5 um) between p-taps
+     - four parts of 8 fingers (0.42 / 0.5 um) between p-taps
    * - RWLB pull-up, keeper, WL pull-up
      - XPUP, XPKEEP, XPWL
      - above the pull-down, XPWL as two parts of 8 fingers

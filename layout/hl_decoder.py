@@ -253,7 +253,7 @@ def row_cell():
         taps += tap_gap(cell, x + GAP / 2 - 0.27, net)
         straps.append((x + GAP / 2 - 0.27, net))
         x += GAP - 0.27
-        parts.append(nmos(cell, x, 6, 0.5, 8))
+        parts.append(nmos(cell, x, 3.36, 0.5, 8))
         x = parts[-1].bbox[2] + 0.27
     for device in parts:
         supply(cell, device, range(0, 9, 2), "n")

@@ -65,7 +65,7 @@ XPTG TG RDB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 
 XNTG TG RDB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns the tail off promptly, ends the read
 
 * RWLB pull-down
-XNTAIL RWLB TG VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ about 110 ohm at 1.62 V ss, long for leakage
+XNTAIL RWLB TG VSS VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.5 ad=3.898 as=3.898 pd=27.46 ps=27.46 $ 32 fingers at the minimum width; 24 um read no faster at ss_cold and cost 0.23 pJ a read in its gate, long for leakage
 
 * RWLB pull-up gate, off while this row reads or while WDEN is high
 XPUA PUG RDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the pull-up back on after the read

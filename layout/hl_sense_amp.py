@@ -7,15 +7,14 @@ from types import SimpleNamespace
 
 import gdstk
 
-from devices import (LI, LICON, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, PSDM, VIA, label, mos, rect, snap,
-                     stack, tap)
+from devices import (DIFF, LI, LI_END, LICON, LVTN, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, PSDM, VIA, contacts,
+                     label, mos, rect, snap, stack, tap)
 
 WIDTH = 6.82
 AXIS = WIDTH / 2
 
 # metal 2 tracks as offsets from the axis; BL, BLB, SAO and SAOB sit where column 0 has its bitlines
 BITLINE = 2.185
-DECIDE_TRACK = 2.2
 OUTPUT_TRACK = 0.785
 VDD_TRACK = 2.78
 VSS_TRACK = 3.18
@@ -81,125 +80,170 @@ def tap_row(half, kind, y, straps):
     return middle
 
 
+def strip(half, kind, y, w, columns, gates, lvt_gate=None):
+    """Centred diffusion with contacted columns and bare gates, columns and gates as offsets from the axis."""
+    left, right = -columns[-1] - 0.145, columns[-1] + 0.145
+    half.centre(DIFF, left, y, right, y + w)
+    rows = [y + offset for offset in contacts(w, LI_END)]
+    for d in columns:
+        for row in rows:
+            half.rect(LICON, d - 0.085, row - 0.085, d + 0.085, row + 0.085)
+        column(half, d, min(y, rows[0] - 0.165), max(y + w, rows[-1] + 0.165))
+    for d0, d1 in gates:
+        half.rect(POLY, d0, y - 0.13, d1, y + w + 0.13, mirror=d0 > 0)
+    implant = NSDM if kind == "n" else PSDM
+    half.centre(implant, left - 0.125, y - 0.125, right + 0.125, y + w + 0.125)
+    if lvt_gate:
+        half.centre(LVTN, -lvt_gate - 0.18, y - 0.18, lvt_gate + 0.18, y + w + 0.18)
+
+
+def release_row(half, y):
+    """VDD, precharge, node, equaliser, node, precharge, VDD: every gate on RELEASE, contacted once on the axis."""
+    strip(half, "p", y, 0.42, [0.355, 1.06], [(-0.175, 0.175), (0.77, 0.92)], lvt_gate=0.175)
+    bar = y + 0.42 + 0.13
+    half.centre(POLY, -0.92, bar, 0.92, bar + 0.355)
+    contact = y + 0.74
+    half.centre(LICON, -0.085, contact - 0.085, 0.085, contact + 0.085)
+    half.centre(NPC, -0.185, contact - 0.185, 0.185, contact + 0.185)
+    half.centre(LI, -0.085, contact - 0.165, 0.085, contact + 0.165)
+    half.centre(MCON, -0.085, contact - 0.085, 0.085, contact + 0.085)
+    stack(half.cell, AXIS, contact, MET1, MET2, landing=True)
+    return contact
+
+
 def draw():
     cell = gdstk.Cell("hl_sense_amp")
     half = Half(cell)
 
-    # output stripe: two inverters a side, pads facing across the gap
+    # output stripe: one inverter a side, pads facing across the gap
     tap_bottom = 0.2
     vss_low = tap_row(half, "p", tap_bottom, [VSS_TRACK])
     on_top = tap_bottom + TAP_HEIGHT + 0.3 + 0.84
     out_n = half.pair("n", 1.0 - 0.36, on_top - 0.84, 0.84, 0.15, gate="top")
-    buffer_n = half.pair("n", 2.4 - 0.36, on_top - 0.64, 0.64, 0.15, gate="top")
     op_bottom = on_top + GAP
     out_p = half.pair("p", 1.0 - 0.36, op_bottom, 0.42, 0.15, gate="bottom")
-    buffer_p = half.pair("p", 2.4 - 0.41, op_bottom, 0.42, 0.25, gate="bottom")
     column(half, out_n.sd[1], vss_low, on_top)
-    column(half, buffer_n.sd[0], vss_low, on_top)
-    for centre in (1.0, 2.4):
-        half.rect(POLY, centre - 0.135, on_top + 0.13, centre + 0.135, op_bottom - 0.13)
-        half.rect(LI, centre - 0.165, on_top + 0.22, centre + 0.165, op_bottom - 0.22)
+    half.rect(POLY, 1.0 - 0.135, on_top + 0.13, 1.0 + 0.135, op_bottom - 0.13)
+    half.rect(LI, 1.0 - 0.165, on_top + 0.22, 1.0 + 0.165, op_bottom - 0.22)
     gap_low = on_top + 0.305
-    gap_high = op_bottom - 0.28
-
-    # DRIVE from the buffer's outer drain to the output gate
-    drive_n, drive_p = buffer_n.sd[1], buffer_p.sd[1]
-    half.mcon(drive_n, on_top - 0.2)
-    half.mcon(drive_p, op_bottom + 0.21)
-    half.rect(MET1, min(drive_n, drive_p) - 0.115, on_top - 0.345, max(drive_n, drive_p) + 0.115,
-              op_bottom + 0.355)
-    half.rect(MET1, 1.0 - 0.145, gap_low - 0.115, max(drive_n, drive_p) + 0.115, gap_low + 0.115)
-    half.mcon(1.0, gap_low)
-
-    # DECIDE onto the buffer gate from its metal 2 track
-    half.rect(LI, DECIDE_TRACK - 0.085, gap_high - 0.085, 2.4, gap_high + 0.085)
-    half.mcon(DECIDE_TRACK, gap_high)
-    half.stack(DECIDE_TRACK, gap_high, MET1, MET2)
 
     # SAO on metal 2 from both drains to the lower edge
     half.stack(OUTPUT_TRACK, on_top - 0.3, LI, MET2)
     half.stack(OUTPUT_TRACK, op_bottom + 0.21, LI, MET2)
     half.rect(MET2, OUTPUT_TRACK - 0.13, 0, OUTPUT_TRACK + 0.13, op_bottom + 0.37)
 
-    # well tap under the output pmos and the x precharge row
+    # well tap under the output pmos and the precharge row
     op_top = op_bottom + 0.42
     t1 = op_top + 0.3
     vdd_low = tap_row(half, "n", t1, [VDD_TRACK])
     column(half, out_p.sd[1], op_top - 0.42, vdd_low)
-    column(half, buffer_p.sd[0], op_top - 0.42, vdd_low)
     half.rect(MET1, -AXIS, vdd_low - 0.16, 0, vdd_low + 0.16)
     for d in (0.6, 1.6, 2.4):
         half.mcon(d, vdd_low)
 
-    # mid equaliser under the release bar, X and XB bars below it
-    p2 = t1 + TAP_HEIGHT + 0.6
-    equal_mid = half.middle("p", p2, 0.42, 0.35, gate="top", lvt=True)
-    bar_x = p2 - 0.3
-    half.rect(LI, equal_mid.sd[1] - 0.085, bar_x - 0.085, 2.925 + 0.085, bar_x + 0.085)
-    column(half, equal_mid.sd[1], bar_x, p2 + 0.42)
-    p2_top = p2 + 0.42
+    # decide precharge and equaliser
+    row_d = t1 + TAP_HEIGHT + 0.3
+    release_low = release_row(half, row_d)
+    column(half, 1.06, vdd_low, row_d + 0.42)
 
-    # latch pmos, precharge and top equaliser row
-    p1 = p2_top + 1.05
-    equal_out = half.middle("p", p1, 0.42, 0.35, gate="bottom", lvt=True)
-    latch_p = half.pair("p", 0.73, p1, 0.42, 0.35, gate="top", lvt=True)
-    precharge = half.pair("p", 1.92, p1, 0.84, 0.15, fingers=2, gate="bottom")
-    p1_top = p1 + 0.42
+    # latch pmos with the buffer pmos on one diffusion, VDD shared
+    row_l = row_d + 1.25
+    latch_p = half.pair("p", 0.21, row_l, 0.42, 0.35, gate=None)
+    buffer_p = half.pair("p", 1.25, row_l, 0.42, 0.25, gate=None)
+    half.rect(DIFF, 1.1, row_l, 1.3, row_l + 0.42)
+    half.rect(LVTN, 0.315, row_l - 0.18, 1.025, row_l + 0.6)
+    half.rect(LI, latch_p.sd[1] - 0.085, row_l - 0.3, buffer_p.sd[0] + 0.085, row_l - 0.13)
+    column(half, 1.06, row_d + 0.42, row_l - 0.13)
+    half.rect(LI, latch_p.sd[1] - 0.085, row_l - 0.3, latch_p.sd[1] + 0.085, row_l)
+    half.rect(LI, buffer_p.sd[0] - 0.085, row_l - 0.3, buffer_p.sd[0] + 0.085, row_l)
 
-    # release bar joining the five gates, fed on the axis
-    release_y = p1 - PAD
-    half.centre(LI, -precharge.centre, release_y - 0.1, precharge.centre, release_y + 0.1)
-    half.centre(POLY, -0.175, p2_top + 0.13, 0.175, p1 - 0.13)
-    half.centre(LI, -0.165, p2_top + 0.22, 0.165, p1 - 0.22)
-    half.centre(NPC, -0.185, p2_top + 0.135, 0.185, p1 - 0.135)
-    half.stack(0, release_y, LI, MET2, mirror=False)
+    # channel between the latch rows: gate links, contacts and the crossing
+    channel = row_l + 0.42
+    track_decide = channel + 0.32
+    track_decide_b = track_decide + 0.4
+    buffer_link = track_decide_b + 0.45
+    row_n = buffer_link + 0.32
+    latch_gate = latch_p.gates[0]
+    buffer_gate = buffer_p.gates[0]
+    half.rect(POLY, latch_gate[0], channel, latch_gate[1], row_n - 0.2)
+    half.rect(POLY, buffer_gate[0], channel, buffer_gate[1], row_n - 0.2)
 
-    # pmos sources to the VDD bar over the well tap
-    for d in (latch_p.sd[1], precharge.sd[1]):
-        half.mcon(d, p1 + 0.21)
-        half.rect(MET1, d - 0.115, vdd_low, d + 0.115, p1 + 0.355)
+    # latch nmos and buffer nmos
+    latch_n = half.pair("n", 0.21, row_n, 2.0, 0.25, gate=None)
+    buffer_n = half.pair("n", 1.3, row_n, 0.64, 0.15, gate=None)
+    half.rect(POLY, latch_n.gates[0][0], row_n - 0.2, latch_n.gates[0][1], row_n)
+    half.rect(POLY, buffer_n.gates[0][0], row_n - 0.2, buffer_n.gates[0][1], row_n)
 
-    # X runs in the precharge's outer column, down to the bar and up past the latch
-    x_column = precharge.sd[2]
+    # DECIDE down the inner column from the precharge row to the latch nmos
+    inner = latch_p.sd[0]
+    column(half, inner, row_d + 0.42, row_n)
 
-    # latch cross-coupling
-    # The crossing cannot be mirrored: DECIDE runs on the lower metal 1 track and DECIDE_B on the upper.
-    # Every stub spans both tracks and the metal 2 drops start at the same height, so the two nets see
-    # the same wiring apart from the order of the tracks.
-    zone = 1.5
-    ln = p1_top + zone
-    latch_n = half.pair("n", latch_p.centre - 0.675, ln, 2.0, 0.25, fingers=2, gate="bottom")
-    link = latch_p.centre
-    half.rect(LI, link - 0.085, p1_top + 0.22, link + 0.085, ln - 0.22)
-    inner_left = equal_out.sd[1] - 0.085
-    half.rect(LI, inner_left, p1_top - 0.12, latch_p.sd[0] + 0.085, p1_top + 0.05)
-    half.rect(LI, inner_left, p1_top - 0.12, latch_n.sd[0] + 0.085, ln)
-    half.rect(LI, latch_n.sd[2] - 0.085, p1_top + 0.17, precharge.sd[0] + 0.085, ln)
-    column(half, precharge.sd[0], p1_top, p1_top + 0.2)
-    y_decide, y_decide_b = p1_top + 0.55, p1_top + 0.95
-    rect(cell, MET1, AXIS - link - 0.145, y_decide - 0.13, AXIS + DECIDE_TRACK + 0.16, y_decide + 0.13)
-    rect(cell, MET1, AXIS - DECIDE_TRACK - 0.16, y_decide_b - 0.13, AXIS + link + 0.145, y_decide_b + 0.13)
-    spots = [equal_out.sd[1] + 0.1, latch_n.sd[2] + 0.05]
-    for d in spots:
-        half.mcon(d, y_decide, mirror=False)
-        half.mcon(-d, y_decide_b, mirror=False)
-    half.mcon(-link, y_decide, mirror=False)
-    half.mcon(link, y_decide_b, mirror=False)
-    half.via(DECIDE_TRACK, y_decide, mirror=False)
-    half.via(-DECIDE_TRACK, y_decide_b, mirror=False)
-    half.rect(MET2, DECIDE_TRACK - 0.13, gap_high - 0.16, DECIDE_TRACK + 0.13, y_decide_b + 0.16)
+    # latch gate contacts, two per side so that both sides carry the same pads
+    tap_x = 0.7
+    for y in (track_decide, track_decide_b):
+        half.rect(LICON, tap_x - 0.085, y - 0.085, tap_x + 0.085, y + 0.085)
+    half.rect(NPC, tap_x - 0.185, track_decide - 0.185, tap_x + 0.185, track_decide_b + 0.185)
+    half.rect(LI, tap_x - 0.085, track_decide - 0.165, tap_x + 0.085, track_decide_b + 0.165)
 
-    # X and XB bars between the latch and the input pair
-    ln_top = ln + 1.0
-    bar_top = ln_top + 0.3
-    half.rect(LI, 0.78 - 0.085, bar_top - 0.085, x_column + 0.085, bar_top + 0.085)
-    column(half, latch_n.sd[1], ln_top, bar_top)
-    column(half, x_column, bar_x, bar_top)
+    # the crossing: DECIDE on the lower track to the left gate, DECIDE_B on the upper to the right
+    half.mcon(inner, track_decide, mirror=False)
+    half.mcon(-tap_x, track_decide, mirror=False)
+    half.centre(MET1, -tap_x - 0.145, track_decide - 0.115, inner + 0.145, track_decide + 0.115)
+    half.mcon(-inner, track_decide_b, mirror=False)
+    half.mcon(tap_x, track_decide_b, mirror=False)
+    half.centre(MET1, -inner - 0.145, track_decide_b - 0.115, tap_x + 0.145, track_decide_b + 0.115)
+
+    # DECIDE to its own buffer gate in local interconnect
+    pad_x = 1.45
+    half.rect(POLY, pad_x - 0.135, buffer_link - 0.165, buffer_gate[0] + 0.05, buffer_link + 0.165)
+    half.rect(LICON, pad_x - 0.085, buffer_link - 0.085, pad_x + 0.085, buffer_link + 0.085)
+    half.rect(NPC, pad_x - 0.185, buffer_link - 0.185, pad_x + 0.185, buffer_link + 0.185)
+    half.rect(LI, inner - 0.085, buffer_link - 0.085, pad_x + 0.165, buffer_link + 0.085)
+
+    # DRIVE joins the buffer drains and drops on metal 2 to the output gate
+    drive = buffer_p.sd[1]
+    half.rect(LI, buffer_n.sd[1] - 0.085, channel - 0.1, drive + 0.085, row_n + 0.64)
+    half.stack(drive, track_decide, LI, MET2)
+    half.rect(MET2, drive - 0.13, gap_low - 0.16, drive + 0.13, track_decide + 0.16)
+    half.stack(drive, gap_low, MET1, MET2)
+    half.rect(MET1, 1.0 - 0.145, gap_low - 0.115, drive + 0.13, gap_low + 0.115)
+    half.mcon(1.0, gap_low)
+
+    # buffer nmos source to a substrate tap beside it
+    n_tap = (2.3, row_n, 3.2, row_n + TAP_HEIGHT)
+    tap(cell, "p", AXIS + n_tap[0], n_tap[1], AXIS + n_tap[2], n_tap[3])
+    tap(cell, "p", AXIS - n_tap[2], n_tap[1], AXIS - n_tap[0], n_tap[3])
+    half.stack(VSS_TRACK, row_n + TAP_HEIGHT / 2, LI, MET2)
+    source = buffer_n.sd[0]
+    over = row_n + 0.64 + 0.35
+    half.rect(LI, source - 0.085, row_n + 0.5, source + 0.085, over + 0.085)
+    half.rect(LI, source - 0.085, over - 0.085, 2.5, over + 0.085)
+    half.rect(LI, 2.33, row_n + 0.1, 2.5, over + 0.085)
+
+    # X precharge and equaliser in a well of their own above the latch
+    latch_top = row_n + 2.0
+    row_x = latch_top + 0.6
+    release_row(half, row_x)
+    tap(cell, "n", AXIS + 1.5, row_x + 0.04, AXIS + 3.0, row_x + 0.38)
+    tap(cell, "n", AXIS - 3.0, row_x + 0.04, AXIS - 1.5, row_x + 0.38)
+    half.stack(VDD_TRACK, row_x + 0.21, LI, MET2)
+    half.rect(LI, 1.06, row_x + 0.125, 1.6, row_x + 0.295)
+    
+
+    # X from the latch nmos outer column into the well and on to the input pair
+    x_outer = latch_n.sd[1]
+    jog = latch_top + 0.29
+    half.rect(LI, x_outer - 0.085, latch_top, x_outer + 0.085, jog + 0.085)
+    half.rect(LI, 0.355 - 0.085, jog - 0.085, x_outer + 0.085, jog + 0.085)
+    column(half, 0.355, jog, row_x)
 
     # input pair on one diffusion, gates contacted above towards the tail
-    pair_y = bar_top + 0.3
+    pair_y = row_x + 1.3
     input_pair = half.middle("n", pair_y, 3.0, 0.5, fingers=2, gate=None)
-    column(half, input_pair.sd[2], bar_top, pair_y)
+    x_jog = row_x + 1.05
+    column(half, 0.355, row_x + 0.42, x_jog + 0.085)
+    half.rect(LI, 0.355 - 0.085, x_jog - 0.085, input_pair.sd[2] + 0.085, x_jog + 0.085)
+    column(half, input_pair.sd[2], x_jog - 0.085, pair_y)
     pair_top = pair_y + 1.5
     gate_y = pair_top + PAD
     for x0, x1 in input_pair.gates[1:]:
@@ -268,7 +312,7 @@ def draw():
     # RELEASE on the axis from the chain down to the release bar
     half.stack(0, link_y, MET1, MET2, mirror=False)
     half.centre(MET1, drains[1], link_y - 0.16, 0.13, link_y + 0.16)
-    half.centre(MET2, -0.13, release_y, 0.13, link_y)
+    half.centre(MET2, -0.13, release_low, 0.13, link_y)
 
     # SE on metal 3 across the column, dropped onto the first gate
     se_y = kn_top + 0.72
@@ -287,12 +331,13 @@ def draw():
     # implants and wells over whole rows
     rect(cell, NSDM, 0, on_top - 0.84 - 0.125, WIDTH, on_top + 0.125)
     rect(cell, PSDM, 0, op_bottom - 0.125, WIDTH, op_top + 0.125)
-    rect(cell, PSDM, 0, p2 - 0.125, WIDTH, p2_top + 0.125)
-    rect(cell, PSDM, 0, p1 - 0.125, WIDTH, p1_top + 0.125)
-    rect(cell, NSDM, 0, ln - 0.125, WIDTH, tail_top + 0.125)
+    half.centre(PSDM, -2.195, row_l - 0.125, 2.195, row_l + 0.545)
+    half.centre(NSDM, -2.145, row_n - 0.125, 2.145, row_n + 2.125)
+    rect(cell, NSDM, 0, pair_y - 0.125, WIDTH, tail_top + 0.125)
     rect(cell, NSDM, 0, kn - 0.125, WIDTH, kn_top + 0.125)
     rect(cell, PSDM, 0, kp - 0.125, WIDTH, kp_top + 0.125)
-    rect(cell, NWELL, 0, op_bottom - 0.18, WIDTH, p1_top + 0.18)
+    rect(cell, NWELL, 0, op_bottom - 0.18, WIDTH, row_l + 0.6)
+    rect(cell, NWELL, 0, row_x - 0.18, WIDTH, row_x + 0.66)
     rect(cell, NWELL, 0, kp - 0.18, WIDTH, t3 + TAP_HEIGHT + 0.2)
 
     # ports

@@ -97,12 +97,19 @@ def strip(half, kind, y, w, columns, gates, lvt_gate=None):
         half.centre(LVTN, -lvt_gate - 0.18, y - 0.18, lvt_gate + 0.18, y + w + 0.18)
 
 
-def release_row(half, y):
-    """VDD, precharge, node, equaliser, node, precharge, VDD: every gate on RELEASE, contacted once on the axis."""
-    strip(half, "p", y, 0.42, [0.355, 1.06], [(-0.175, 0.175), (0.77, 0.92)], lvt_gate=0.175)
-    bar = y + 0.42 + 0.13
+def release_rows(half, y):
+    """Precharge and equaliser rows, DECIDE's below and X's above, on three RELEASE gates contacted once."""
+    columns, gates = [0.355, 1.06], [(-0.175, 0.175), (0.77, 0.92)]
+    upper = y + 0.72
+    for row in (y, upper):
+        strip(half, "p", row, 0.42, columns, gates, lvt_gate=0.175)
+    for d0, d1 in gates:
+        half.rect(POLY, d0, y + 0.42, d1, upper, mirror=d0 > 0)
+    column(half, columns[1], y + 0.42, upper)
+    half.centre(PSDM, -columns[1] - 0.27, y, columns[1] + 0.27, upper + 0.42)
+    bar = upper + 0.42 + 0.13
     half.centre(POLY, -0.92, bar, 0.92, bar + 0.355)
-    contact = y + 0.74
+    contact = upper + 0.74
     half.centre(LICON, -0.085, contact - 0.085, 0.085, contact + 0.085)
     half.centre(NPC, -0.185, contact - 0.185, 0.185, contact + 0.185)
     half.centre(LI, -0.085, contact - 0.165, 0.085, contact + 0.165)
@@ -141,21 +148,14 @@ def draw():
     for d in (0.6, 1.6, 2.4):
         half.mcon(d, vdd_low)
 
-    # decide precharge and equaliser
-    row_d = t1 + TAP_HEIGHT + 0.3
-    release_low = release_row(half, row_d)
-    column(half, 1.06, vdd_low, row_d + 0.42)
-
     # latch pmos with the buffer pmos on one diffusion, VDD shared
-    row_l = row_d + 1.25
+    row_l = t1 + TAP_HEIGHT + 0.3
     latch_p = half.pair("p", 0.21, row_l, 0.42, 0.35, gate=None)
     buffer_p = half.pair("p", 1.25, row_l, 0.42, 0.25, gate=None)
     half.rect(DIFF, 1.1, row_l, 1.3, row_l + 0.42)
     half.rect(LVTN, 0.315, row_l - 0.18, 1.025, row_l + 0.6)
-    half.rect(LI, latch_p.sd[1] - 0.085, row_l - 0.3, buffer_p.sd[0] + 0.085, row_l - 0.13)
-    column(half, 1.06, row_d + 0.42, row_l - 0.13)
-    half.rect(LI, latch_p.sd[1] - 0.085, row_l - 0.3, latch_p.sd[1] + 0.085, row_l)
-    half.rect(LI, buffer_p.sd[0] - 0.085, row_l - 0.3, buffer_p.sd[0] + 0.085, row_l)
+    column(half, latch_p.sd[1], vdd_low, row_l)
+    column(half, buffer_p.sd[0], vdd_low, row_l)
 
     # channel between the latch rows: gate links, contacts and the crossing
     channel = row_l + 0.42
@@ -165,25 +165,24 @@ def draw():
     row_n = buffer_link + 0.32
     latch_gate = latch_p.gates[0]
     buffer_gate = buffer_p.gates[0]
-    half.rect(POLY, latch_gate[0], channel, latch_gate[1], row_n - 0.2)
+    # the latch gate narrows in the channel to keep it away from its own half's DECIDE column
+    link = 0.575
+    half.rect(POLY, link, channel, latch_gate[1], row_n - 0.2)
     half.rect(POLY, buffer_gate[0], channel, buffer_gate[1], row_n - 0.2)
 
     # latch nmos and buffer nmos
     latch_n = half.pair("n", 0.21, row_n, 2.0, 0.25, gate=None)
     buffer_n = half.pair("n", 1.3, row_n, 0.64, 0.15, gate=None)
-    half.rect(POLY, latch_n.gates[0][0], row_n - 0.2, latch_n.gates[0][1], row_n)
+    half.rect(POLY, link, row_n - 0.2, latch_n.gates[0][1], row_n)
     half.rect(POLY, buffer_n.gates[0][0], row_n - 0.2, buffer_n.gates[0][1], row_n)
 
-    # DECIDE down the inner column from the precharge row to the latch nmos
+    # latch gate contacts, each on the track of the net that it takes
     inner = latch_p.sd[0]
-    column(half, inner, row_d + 0.42, row_n)
-
-    # latch gate contacts, two per side so that both sides carry the same pads
-    tap_x = 0.7
-    for y in (track_decide, track_decide_b):
-        half.rect(LICON, tap_x - 0.085, y - 0.085, tap_x + 0.085, y + 0.085)
-    half.rect(NPC, tap_x - 0.185, track_decide - 0.185, tap_x + 0.185, track_decide_b + 0.185)
-    half.rect(LI, tap_x - 0.085, track_decide - 0.165, tap_x + 0.085, track_decide_b + 0.165)
+    tap_x = 0.71
+    for x, y in ((tap_x, track_decide_b), (-tap_x, track_decide)):
+        half.centre(LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        half.centre(NPC, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+        half.centre(LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
 
     # the crossing: DECIDE on the lower track to the left gate, DECIDE_B on the upper to the right
     half.mcon(inner, track_decide, mirror=False)
@@ -220,22 +219,26 @@ def draw():
     half.rect(LI, source - 0.085, over - 0.085, 2.5, over + 0.085)
     half.rect(LI, 2.33, row_n + 0.1, 2.5, over + 0.085)
 
-    # X precharge and equaliser in a well of their own above the latch
+    # precharge and equaliser rows in a well of their own above the latch
     latch_top = row_n + 2.0
-    row_x = latch_top + 0.6
-    release_row(half, row_x)
+    row_d = latch_top + 0.6
+    row_x = row_d + 0.72
+    release = release_rows(half, row_d)
     tap(cell, "n", AXIS + 1.5, row_x + 0.04, AXIS + 3.0, row_x + 0.38)
     tap(cell, "n", AXIS - 3.0, row_x + 0.04, AXIS - 1.5, row_x + 0.38)
     half.stack(VDD_TRACK, row_x + 0.21, LI, MET2)
     half.rect(LI, 1.06, row_x + 0.125, 1.6, row_x + 0.295)
-    
 
-    # X from the latch nmos outer column into the well and on to the input pair
+    # DECIDE straight up its inner column from the latch pmos to the precharge row
+    column(half, inner, row_l, row_d)
+
+    # X on metal 1 from the latch nmos outer column over the DECIDE row
     x_outer = latch_n.sd[1]
-    jog = latch_top + 0.29
-    half.rect(LI, x_outer - 0.085, latch_top, x_outer + 0.085, jog + 0.085)
-    half.rect(LI, 0.355 - 0.085, jog - 0.085, x_outer + 0.085, jog + 0.085)
-    column(half, 0.355, jog, row_x)
+    x_contact = row_x + 0.21
+    half.mcon(x_outer, latch_top - 0.2)
+    half.mcon(0.355, x_contact)
+    half.rect(MET1, x_outer - 0.115, latch_top - 0.345, x_outer + 0.115, x_contact + 0.115)
+    half.rect(MET1, 0.355 - 0.145, x_contact - 0.115, x_outer + 0.115, x_contact + 0.115)
 
     # input pair on one diffusion, gates contacted above towards the tail
     pair_y = row_x + 1.3
@@ -312,7 +315,7 @@ def draw():
     # RELEASE on the axis from the chain down to the release bar
     half.stack(0, link_y, MET1, MET2, mirror=False)
     half.centre(MET1, drains[1], link_y - 0.16, 0.13, link_y + 0.16)
-    half.centre(MET2, -0.13, release_low, 0.13, link_y)
+    half.centre(MET2, -0.13, release, 0.13, link_y)
 
     # SE on metal 3 across the column, dropped onto the first gate
     se_y = kn_top + 0.72
@@ -337,7 +340,7 @@ def draw():
     rect(cell, NSDM, 0, kn - 0.125, WIDTH, kn_top + 0.125)
     rect(cell, PSDM, 0, kp - 0.125, WIDTH, kp_top + 0.125)
     rect(cell, NWELL, 0, op_bottom - 0.18, WIDTH, row_l + 0.6)
-    rect(cell, NWELL, 0, row_x - 0.18, WIDTH, row_x + 0.66)
+    rect(cell, NWELL, 0, row_d - 0.18, WIDTH, row_x + 0.6)
     rect(cell, NWELL, 0, kp - 0.18, WIDTH, t3 + TAP_HEIGHT + 0.2)
 
     # ports

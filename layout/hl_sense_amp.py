@@ -160,29 +160,29 @@ def draw():
     # channel between the latch rows: gate links, contacts and the crossing
     channel = row_l + 0.42
     track_decide = channel + 0.32
-    track_decide_b = track_decide + 0.4
-    buffer_link = track_decide_b + 0.45
-    row_n = buffer_link + 0.32
+    track_decide_b = track_decide + 0.37
+    row_n = track_decide_b + 0.32
     latch_gate = latch_p.gates[0]
     buffer_gate = buffer_p.gates[0]
     # the latch gate narrows in the channel to keep it away from its own half's DECIDE column
-    link = 0.575
-    half.rect(POLY, link, channel, latch_gate[1], row_n - 0.2)
+    link = 0.655
+    half.rect(POLY, link, channel, latch_gate[1], row_n - 0.075)
+    half.rect(POLY, latch_gate[0], row_n - 0.2, latch_gate[1], row_n - 0.075)
     half.rect(POLY, buffer_gate[0], channel, buffer_gate[1], row_n - 0.2)
 
     # latch nmos and buffer nmos
     latch_n = half.pair("n", 0.21, row_n, 2.0, 0.25, gate=None)
     buffer_n = half.pair("n", 1.3, row_n, 0.64, 0.15, gate=None)
-    half.rect(POLY, link, row_n - 0.2, latch_n.gates[0][1], row_n)
     half.rect(POLY, buffer_n.gates[0][0], row_n - 0.2, buffer_n.gates[0][1], row_n)
 
     # latch gate contacts, each on the track of the net that it takes
     inner = latch_p.sd[0]
-    tap_x = 0.71
+    tap_x = 0.8
     for x, y in ((tap_x, track_decide_b), (-tap_x, track_decide)):
+        half.centre(POLY, x - 0.135, y - 0.165, x + 0.135, y + 0.165)
         half.centre(LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
         half.centre(NPC, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-        half.centre(LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+        half.centre(LI, x - 0.165, y - 0.085, x + 0.165, y + 0.085)
 
     # the crossing: DECIDE on the lower track to the left gate, DECIDE_B on the upper to the right
     half.mcon(inner, track_decide, mirror=False)
@@ -192,18 +192,20 @@ def draw():
     half.mcon(tap_x, track_decide_b, mirror=False)
     half.centre(MET1, -inner - 0.145, track_decide_b - 0.115, tap_x + 0.145, track_decide_b + 0.115)
 
-    # DECIDE to its own buffer gate in local interconnect
+    # each node to its own buffer gate in local interconnect, on its own track
     pad_x = 1.45
-    half.rect(POLY, pad_x - 0.135, buffer_link - 0.165, buffer_gate[0] + 0.05, buffer_link + 0.165)
-    half.rect(LICON, pad_x - 0.085, buffer_link - 0.085, pad_x + 0.085, buffer_link + 0.085)
-    half.rect(NPC, pad_x - 0.185, buffer_link - 0.185, pad_x + 0.185, buffer_link + 0.185)
-    half.rect(LI, inner - 0.085, buffer_link - 0.085, pad_x + 0.165, buffer_link + 0.085)
+    for side, y in ((1, track_decide), (-1, track_decide_b)):
+        pad, gate_edge, column_edge = side * pad_x, side * (buffer_gate[0] + 0.05), side * (inner - 0.085)
+        half.centre(POLY, pad - 0.135 * side, y - 0.165, gate_edge, y + 0.165)
+        half.centre(LICON, pad - 0.085, y - 0.085, pad + 0.085, y + 0.085)
+        half.centre(NPC, pad - 0.185, y - 0.185, pad + 0.185, y + 0.185)
+        half.centre(LI, column_edge, y - 0.085, pad + 0.165 * side, y + 0.085)
 
     # DRIVE joins the buffer drains and drops on metal 2 to the output gate
     drive = buffer_p.sd[1]
     half.rect(LI, buffer_n.sd[1] - 0.085, channel - 0.1, drive + 0.085, row_n + 0.64)
-    half.stack(drive, track_decide, LI, MET2)
-    half.rect(MET2, drive - 0.13, gap_low - 0.16, drive + 0.13, track_decide + 0.16)
+    half.stack(drive, (track_decide + track_decide_b) / 2, LI, MET2)
+    half.rect(MET2, drive - 0.13, gap_low - 0.16, drive + 0.13, track_decide_b)
     half.stack(drive, gap_low, MET1, MET2)
     half.rect(MET1, 1.0 - 0.145, gap_low - 0.115, drive + 0.13, gap_low + 0.115)
     half.mcon(1.0, gap_low)

@@ -160,8 +160,8 @@ def draw():
     # channel between the latch rows: gate links, contacts and the crossing
     channel = row_l + 0.42
     track_decide = channel + 0.32
-    track_decide_b = track_decide + 0.37
-    row_n = track_decide_b + 0.32
+    track_decide_b = track_decide + 0.34
+    row_n = track_decide_b + 0.275
     latch_gate = latch_p.gates[0]
     buffer_gate = buffer_p.gates[0]
     # the latch gate narrows in the channel to keep it away from its own half's DECIDE column
@@ -185,12 +185,13 @@ def draw():
         half.centre(LI, x - 0.165, y - 0.085, x + 0.165, y + 0.085)
 
     # the crossing: DECIDE on the lower track to the left gate, DECIDE_B on the upper to the right
-    half.mcon(inner, track_decide, mirror=False)
-    half.mcon(-tap_x, track_decide, mirror=False)
-    half.centre(MET1, -tap_x - 0.145, track_decide - 0.115, inner + 0.145, track_decide + 0.115)
-    half.mcon(-inner, track_decide_b, mirror=False)
-    half.mcon(tap_x, track_decide_b, mirror=False)
-    half.centre(MET1, -inner - 0.145, track_decide_b - 0.115, tap_x + 0.145, track_decide_b + 0.115)
+    # The tracks are minimum width between their contact pads, which lets them sit one local interconnect
+    # pitch apart.
+    for start, end, y in ((inner, -tap_x, track_decide), (-inner, tap_x, track_decide_b)):
+        for x in (start, end):
+            half.mcon(x, y, mirror=False)
+            half.centre(MET1, x - 0.145, y - 0.115, x + 0.145, y + 0.115)
+        half.centre(MET1, min(start, end), y - 0.07, max(start, end), y + 0.07)
 
     # each node to its own buffer gate in local interconnect, on its own track
     pad_x = 1.45
@@ -223,7 +224,7 @@ def draw():
 
     # precharge and equaliser rows in a well of their own above the latch
     latch_top = row_n + 2.0
-    row_d = latch_top + 0.6
+    row_d = latch_top + 0.52
     row_x = row_d + 0.72
     release = release_rows(half, row_d)
     tap(cell, "n", AXIS + 1.5, row_x + 0.04, AXIS + 3.0, row_x + 0.38)

@@ -234,3 +234,65 @@ wiring below, summed over every capacitor that touches a net.
      - 1.88, 2.36
    * - Q
      - 0.88
+
+Sense amplifier
+---------------
+
+hl_sense_amp is 6.82 by 18.36 um. The two halves are mirror images about the column axis: DECIDE, X, DRIVE and
+SAO lie on the BLB side (right), their complements on the BL side (left). From the bottom edge up, the block
+contains the output inverters between a p-tap and an n-tap, the latch row, a channel, the latch n row, the
+precharge well, the input pair with its tail, and the control chain between a p-tap and an n-tap.
+
+The latch row holds, per side, the latch PMOS and the buffer PMOS on one diffusion with a shared VDD column.
+Each node's drain column lies next to the axis and runs straight up in local interconnect through the channel
+and the latch n row, where the latch NMOS is one 2 um finger with the node as its inner column, into the
+precharge well. The latch PMOS and NMOS share one poly gate line through the channel, and so do the buffer
+PMOS and NMOS beside them. The buffer outputs drop on metal 2 to the output inverters.
+
+The precharge well holds two rows on the same three RELEASE gates, contacted once on the axis: DECIDE's
+precharge and equaliser below, X's above. X reaches its row from the latch NMOS on metal 1. The equaliser gates
+are low-vt, and the precharge gates keep 0.415 um from their implant (lvtn.3b in Magic's deck). The well has its
+own n-tap, and the latch n row has p-taps at both ends.
+
+The cross-coupling is the one part that is not mirrored. In the channel, DECIDE runs on the lower metal 1 track
+from its drain column to the left latch gate, and DECIDE_B on the upper track to the right one. Each node also
+reaches its own buffer gate in local interconnect on its own track. Both nets have the same shapes, and only the
+order of the tracks differs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Shape
+   * - BL, BLB
+     - metal 2, 0.26 um
+     - vertical from the top edge down to the input pair's gate contacts, at 1.225 and 5.595 um
+   * - SAOB, SAO
+     - metal 2, 0.26 um
+     - vertical from the bottom edge up to the output drains, at 2.625 and 4.195 um
+   * - SE
+     - metal 3, 0.40 um
+     - horizontal across the block at y = 15.64 um
+   * - VDD, VSS
+     - metal 2, 0.26 um
+     - vertical straps through the whole block, 2.78 and 3.18 um from the axis on each side
+
+Extraction (``signoff extract signoff/hl_array.toml hl_sense_amp``, capacitance only) gives the wiring below,
+summed over every capacitor that touches a net. DECIDE and DECIDE_B carry 0.64 fF between them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+   * - DECIDE, DECIDE_B
+     - 1.74, 1.72
+   * - RELEASE
+     - 2.50
+   * - X, XB
+     - 0.98 each
+   * - SE_TAIL
+     - 1.37
+   * - DRIVE, DRIVE_B
+     - 1.25 each

@@ -99,6 +99,8 @@ def strip(half, kind, y, w, columns, gates, lvt_gate=None):
 
 def release_rows(half, y):
     """Precharge and equaliser rows, DECIDE's below and X's above, on three RELEASE gates contacted once."""
+    # The precharge gates keep 0.415 um from the equaliser's low-vt implant (Magic's lvtn.3b), which widens
+    # the node columns beside the equaliser.
     columns, gates = [0.355, 1.06], [(-0.175, 0.175), (0.77, 0.92)]
     upper = y + 0.72
     for row in (y, upper):
@@ -149,6 +151,7 @@ def draw():
         half.mcon(d, vdd_low)
 
     # latch pmos with the buffer pmos on one diffusion, VDD shared
+    # The same lvtn.3b spacing to the latch's low-vt implant sets the width of the shared VDD diffusion.
     row_l = t1 + TAP_HEIGHT + 0.3
     latch_p = half.pair("p", 0.21, row_l, 0.42, 0.35, gate=None)
     buffer_p = half.pair("p", 1.25, row_l, 0.42, 0.25, gate=None)
@@ -164,7 +167,7 @@ def draw():
     row_n = track_decide_b + 0.275
     latch_gate = latch_p.gates[0]
     buffer_gate = buffer_p.gates[0]
-    # the latch gate narrows in the channel to keep it away from its own half's DECIDE column
+    # the latch gate narrows in the channel, away from the drain column beside it
     link = 0.655
     half.rect(POLY, link, channel, latch_gate[1], row_n - 0.075)
     half.rect(POLY, latch_gate[0], row_n - 0.2, latch_gate[1], row_n - 0.075)
@@ -177,8 +180,8 @@ def draw():
 
     # latch gate contacts, each on the track of the net that it takes
     inner = latch_p.sd[0]
-    tap_x = 0.8
-    for x, y in ((tap_x, track_decide_b), (-tap_x, track_decide)):
+    gate_x = 0.8
+    for x, y in ((gate_x, track_decide_b), (-gate_x, track_decide)):
         half.centre(POLY, x - 0.135, y - 0.165, x + 0.135, y + 0.165)
         half.centre(LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
         half.centre(NPC, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
@@ -187,7 +190,7 @@ def draw():
     # the crossing: DECIDE on the lower track to the left gate, DECIDE_B on the upper to the right
     # The tracks are minimum width between their contact pads, which lets them sit one local interconnect
     # pitch apart.
-    for start, end, y in ((inner, -tap_x, track_decide), (-inner, tap_x, track_decide_b)):
+    for start, end, y in ((inner, -gate_x, track_decide), (-inner, gate_x, track_decide_b)):
         for x in (start, end):
             half.mcon(x, y, mirror=False)
             half.centre(MET1, x - 0.145, y - 0.115, x + 0.145, y + 0.115)
@@ -212,9 +215,9 @@ def draw():
     half.mcon(1.0, gap_low)
 
     # buffer nmos source to a substrate tap beside it
-    n_tap = (2.3, row_n, 3.2, row_n + TAP_HEIGHT)
-    tap(cell, "p", AXIS + n_tap[0], n_tap[1], AXIS + n_tap[2], n_tap[3])
-    tap(cell, "p", AXIS - n_tap[2], n_tap[1], AXIS - n_tap[0], n_tap[3])
+    substrate = (2.3, row_n, 3.2, row_n + TAP_HEIGHT)
+    tap(cell, "p", AXIS + substrate[0], substrate[1], AXIS + substrate[2], substrate[3])
+    tap(cell, "p", AXIS - substrate[2], substrate[1], AXIS - substrate[0], substrate[3])
     half.stack(VSS_TRACK, row_n + TAP_HEIGHT / 2, LI, MET2)
     source = buffer_n.sd[0]
     over = row_n + 0.64 + 0.35

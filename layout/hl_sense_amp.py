@@ -160,11 +160,14 @@ def draw():
     column(half, latch_p.sd[1], vdd_low, row_l)
     column(half, buffer_p.sd[0], vdd_low, row_l)
 
-    # channel between the latch rows: gate links, contacts and the crossing
+    # channel between the latch rows: buffer links low, latch gate contacts in the middle, crossing on
+    # either side of them
     channel = row_l + 0.42
-    track_decide = channel + 0.32
-    track_decide_b = track_decide + 0.34
-    row_n = track_decide_b + 0.275
+    buffer_link = channel + 0.32
+    gate_contact = buffer_link + 0.34
+    track_decide = gate_contact - 0.17
+    track_decide_b = gate_contact + 0.17
+    row_n = gate_contact + 0.275
     latch_gate = latch_p.gates[0]
     buffer_gate = buffer_p.gates[0]
     # the latch gate narrows in the channel, away from the drain column beside it
@@ -178,37 +181,37 @@ def draw():
     buffer_n = half.pair("n", 1.3, row_n, 0.64, 0.15, gate=None)
     half.rect(POLY, buffer_n.gates[0][0], row_n - 0.2, buffer_n.gates[0][1], row_n)
 
-    # latch gate contacts, each on the track of the net that it takes
+    # latch gate contacts, one row for both sides
     inner = latch_p.sd[0]
     gate_x = 0.8
-    for x, y in ((gate_x, track_decide_b), (-gate_x, track_decide)):
-        half.centre(POLY, x - 0.135, y - 0.165, x + 0.135, y + 0.165)
-        half.centre(LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-        half.centre(NPC, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-        half.centre(LI, x - 0.165, y - 0.085, x + 0.165, y + 0.085)
+    half.rect(POLY, gate_x - 0.135, gate_contact - 0.165, gate_x + 0.135, gate_contact + 0.165)
+    half.rect(LICON, gate_x - 0.085, gate_contact - 0.085, gate_x + 0.085, gate_contact + 0.085)
+    half.rect(NPC, gate_x - 0.185, gate_contact - 0.185, gate_x + 0.185, gate_contact + 0.185)
+    half.rect(LI, gate_x - 0.165, gate_contact - 0.085, gate_x + 0.165, gate_contact + 0.085)
+    half.mcon(gate_x, gate_contact)
+    half.rect(MET1, gate_x - 0.145, gate_contact - 0.115, gate_x + 0.145, gate_contact + 0.115)
 
-    # the crossing: DECIDE on the lower track to the left gate, DECIDE_B on the upper to the right
-    # The tracks are minimum width between their contact pads, which lets them sit one local interconnect
-    # pitch apart.
+    # the crossing: DECIDE on the track below the gate contacts to the left gate, DECIDE_B on the track
+    # above to the right one
+    # Both tracks step by the same height onto their gate contacts, and they are minimum width between
+    # their pads, which lets them sit one local interconnect pitch apart.
     for start, end, y in ((inner, -gate_x, track_decide), (-inner, gate_x, track_decide_b)):
-        for x in (start, end):
-            half.mcon(x, y, mirror=False)
-            half.centre(MET1, x - 0.145, y - 0.115, x + 0.145, y + 0.115)
-        half.centre(MET1, min(start, end), y - 0.07, max(start, end), y + 0.07)
+        half.mcon(start, y, mirror=False)
+        half.centre(MET1, start - 0.145, y - 0.115, start + 0.145, y + 0.115)
+        half.centre(MET1, min(start, end) - 0.07, y - 0.07, max(start, end) + 0.07, y + 0.07)
+        half.centre(MET1, end - 0.07, min(y, gate_contact), end + 0.07, max(y, gate_contact))
 
-    # each node to its own buffer gate in local interconnect, on its own track
+    # each node to its own buffer gate in local interconnect
     pad_x = 1.45
-    for side, y in ((1, track_decide), (-1, track_decide_b)):
-        pad, gate_edge, column_edge = side * pad_x, side * (buffer_gate[0] + 0.05), side * (inner - 0.085)
-        half.centre(POLY, pad - 0.135 * side, y - 0.165, gate_edge, y + 0.165)
-        half.centre(LICON, pad - 0.085, y - 0.085, pad + 0.085, y + 0.085)
-        half.centre(NPC, pad - 0.185, y - 0.185, pad + 0.185, y + 0.185)
-        half.centre(LI, column_edge, y - 0.085, pad + 0.165 * side, y + 0.085)
+    half.rect(POLY, pad_x - 0.135, buffer_link - 0.165, buffer_gate[0] + 0.05, buffer_link + 0.165)
+    half.rect(LICON, pad_x - 0.085, buffer_link - 0.085, pad_x + 0.085, buffer_link + 0.085)
+    half.rect(NPC, pad_x - 0.185, buffer_link - 0.185, pad_x + 0.185, buffer_link + 0.185)
+    half.rect(LI, inner - 0.085, buffer_link - 0.085, pad_x + 0.165, buffer_link + 0.085)
 
     # DRIVE joins the buffer drains and drops on metal 2 to the output gate
     drive = buffer_p.sd[1]
     half.rect(LI, buffer_n.sd[1] - 0.085, channel - 0.1, drive + 0.085, row_n + 0.64)
-    half.stack(drive, (track_decide + track_decide_b) / 2, LI, MET2)
+    half.stack(drive, gate_contact, LI, MET2)
     half.rect(MET2, drive - 0.13, gap_low - 0.16, drive + 0.13, track_decide_b)
     half.stack(drive, gap_low, MET1, MET2)
     half.rect(MET1, 1.0 - 0.145, gap_low - 0.115, drive + 0.13, gap_low + 0.115)

@@ -254,10 +254,11 @@ precharge and equaliser below, X's above. X reaches its row from the latch NMOS 
 are low-vt, and the precharge gates keep 0.415 um from their implant (lvtn.3b in Magic's deck). The well has its
 own n-tap, and the latch n row has p-taps at both ends.
 
-The cross-coupling is the one part that is not mirrored. In the channel, DECIDE runs on the lower metal 1 track
-from its drain column to the left latch gate, and DECIDE_B on the upper track to the right one. Each node also
-reaches its own buffer gate in local interconnect on its own track. Both nets have the same shapes, and only the
-order of the tracks differs.
+In the channel, each node first reaches its own buffer gate in local interconnect, and above that lies one
+row with the contacts of both latch gates. The cross-coupling is the one part that is
+not mirrored: DECIDE runs on a metal 1 track just below the gate contacts, from its drain column to the left
+latch gate, and DECIDE_B on a track just above them to the right one. Each track steps by the same height onto
+its gate contact, so both nets have the same shapes, and only the order of the tracks differs.
 
 .. list-table::
    :header-rows: 1
@@ -279,7 +280,7 @@ order of the tracks differs.
      - vertical straps through the whole block, 2.78 and 3.18 um from the axis on each side
 
 Extraction (``signoff extract signoff/hl_array.toml hl_sense_amp``, capacitance only) gives the wiring below,
-summed over every capacitor that touches a net. DECIDE and DECIDE_B carry 0.64 fF between them.
+summed over every capacitor that touches a net. DECIDE and DECIDE_B carry 0.67 fF between them.
 
 .. list-table::
    :header-rows: 1
@@ -287,7 +288,7 @@ summed over every capacitor that touches a net. DECIDE and DECIDE_B carry 0.64 f
    * - Net
      - Wiring (fF)
    * - DECIDE, DECIDE_B
-     - 1.74, 1.72
+     - 1.77, 1.75
    * - RELEASE
      - 2.50
    * - X, XB
@@ -295,4 +296,4 @@ summed over every capacitor that touches a net. DECIDE and DECIDE_B carry 0.64 f
    * - SE_TAIL
      - 1.37
    * - DRIVE, DRIVE_B
-     - 1.25 each
+     - 1.26 each

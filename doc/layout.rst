@@ -349,40 +349,27 @@ rows the longest.
 Sense amplifier
 ---------------
 
-hl_sense_amp is 6.82 by 17.75 um, one column pitch wide, and its two halves are mirror images about the column's
-axis. The BL half lies on the left. From the bottom edge up, the block holds the output buffers, the PMOS row of
-the latch with its precharge devices and equalisers, the latch NMOS, the input pair, the tail, and at the top
-the sense-enable chain (hl_sense_release and hl_sense_tail, which LVS flattens into the block). Substrate and
-well taps run across the column between these rows, so no device is more than about 5 um from a tap of its own
-well. The supplies run on metal 2 down both edges and tie every tap row.
+hl_sense_amp is 6.82 by 18.36 um. The two halves are mirror images about the column axis: DECIDE, X, DRIVE and
+SAO lie on the BLB side (right), their complements on the BL side (left). From the bottom edge up, the block
+contains the output inverters between a p-tap and an n-tap, the latch row, a channel, the latch n row, the
+precharge well, the input pair with its tail, and the control chain between a p-tap and an n-tap.
 
-.. list-table::
-   :header-rows: 1
+The latch row holds, per side, the latch PMOS and the buffer PMOS on one diffusion with a shared VDD column.
+Each node's drain column lies next to the axis and runs straight up in local interconnect through the channel
+and the latch n row, where the latch NMOS is one 2 um finger with the node as its inner column, into the
+precharge well. The latch PMOS and NMOS share one poly gate line through the channel, and so do the buffer
+PMOS and NMOS beside them. The buffer outputs drop on metal 2 to the output inverters.
 
-   * - Devices
-     - Drawn
-   * - Xin_bl, Xin_blb
-     - one diffusion on the axis, TAIL in its middle column, X and XB at its ends, gates contacted towards the tail
-   * - Xtail
-     - two fingers on the axis above the input pair
-   * - Xlatch_n, Xlatch_nb
-     - two fingers each, X or XB in the middle column, gate contacted towards the latch PMOS
-   * - Xlatch_p, Xpre_decide, Xpre_x and their mirrors
-     - one PMOS row, the two precharge devices of a side on one diffusion with VDD in the middle
-   * - Xequal_out, Xequal_mid
-     - on the axis in the two PMOS rows, their gates joined through one poly contact to the RELEASE bar
-   * - Xbuffer_*, Xout_*
-     - two inverters a side in a row of their own, the output inverter nearer the axis
-   * - hl_sense_release, hl_sense_tail
-     - four inverters in a row across the column, the first and last symmetric about the axis
+The precharge well holds two rows on the same three RELEASE gates, contacted once on the axis: DECIDE's
+precharge and equaliser below, X's above. X reaches its row from the latch NMOS on metal 1. The equaliser gates
+are low-vt, and the precharge gates keep 0.415 um from their implant (lvtn.3b in Magic's deck). The well has its
+own n-tap, and the latch n row has p-taps at both ends.
 
-RELEASE comes down the axis on metal 2 to a local-interconnect bar that joins the gates of the four precharge
-devices and the two equalisers. SE_TAIL reaches the tail gate on metal 1 down the axis. The cross-coupling of
-the latch cannot be mirrored, because the wire from DECIDE to the left-hand gates and the wire from DECIDE_B to
-the right-hand gates must cross. DECIDE runs on the lower of two metal 1 tracks between the latch rows and
-DECIDE_B on the upper one. Every stub to these tracks spans both of them in local interconnect, and the metal 2
-drops of DECIDE and DECIDE_B to the output buffers start at the same height. BL and BLB cross the
-sense-enable chain on metal 4, because on metal 2 SE_TAIL coupled 0.074 fF to BLB against 0.014 fF to BL.
+In the channel, each node first reaches its own buffer gate in local interconnect, and above that lies one
+row with the contacts of both latch gates. The cross-coupling is the one part that is
+not mirrored: DECIDE runs on a metal 1 track just below the gate contacts, from its drain column to the left
+latch gate, and DECIDE_B on a track just above them to the right one. Each track steps by the same height onto
+its gate contact, so both nets have the same shapes, and only the order of the tracks differs.
 
 .. list-table::
    :header-rows: 1
@@ -391,17 +378,36 @@ sense-enable chain on metal 4, because on metal 2 SE_TAIL coupled 0.074 fF to BL
      - Layer
      - Shape
    * - BL, BLB
-     - metal 2, 0.26 um (metal 4 over the sense-enable chain)
-     - from the top edge down to the input gates, at 1.225 and 5.595 um as in column 0 of the array
+     - metal 2, 0.26 um
+     - vertical from the top edge down to the input pair's gate contacts, at 1.225 and 5.595 um
    * - SAOB, SAO
      - metal 2, 0.26 um
-     - from the output inverters down to the bottom edge, at 2.625 and 4.195 um
+     - vertical from the bottom edge up to the output drains, at 2.625 and 4.195 um
    * - SE
-     - metal 3, 0.4 um
-     - rail across the column over the sense-enable chain
-   * - VSS, VDD
+     - metal 3, 0.40 um
+     - horizontal across the block at y = 15.64 um
+   * - VDD, VSS
      - metal 2, 0.26 um
-     - down both edges through the whole block, VSS at 0.23 and 6.59 um, VDD at 0.63 and 6.19 um
+     - vertical straps through the whole block, 2.78 and 3.18 um from the axis on each side
+
+Extraction (``signoff extract signoff/hl_array.toml hl_sense_amp``, capacitance only) gives the wiring below,
+summed over every capacitor that touches a net. DECIDE and DECIDE_B carry 0.67 fF between them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+   * - DECIDE, DECIDE_B
+     - 1.77, 1.75
+   * - RELEASE
+     - 2.50
+   * - X, XB
+     - 0.98 each
+   * - SE_TAIL
+     - 1.37
+   * - DRIVE, DRIVE_B
+     - 1.26 each
 
 Write driver
 ------------

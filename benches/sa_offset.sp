@@ -101,9 +101,9 @@ Cdone DONE 0 2.2f
 * 17.3 fF of input capacitance in the kit's Liberty at tt, beside its own 6.4 fF of wire
 Cgo GO 0 23.7f
 
-* sense enable, with the controller's wire and the macro's line across the decoder and 16 columns
+* sense enable, with the controller's wire and the macro's line from the controller across 16 columns
 Xse_driver 0 GO SENSE_START 0 0 VDD VDD SE sky130_fd_sc_hd__and3b_4
-Cse SE 0 {(1.5f + 0.16f*(20 + 16*6.82))*sw_fox_cap}
+Cse SE 0 {(1.5f + 0.16f*(10 + 16*6.82))*sw_fox_cap}
 
 * column under test
 * The bitline load is the column's precharge and idle write driver, the array's estimated wire, two

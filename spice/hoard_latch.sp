@@ -29,35 +29,36 @@ xcolumn14 bl14 blb14 dq14 Q14 pch_b wden se VDD VSS hl_column
 xcolumn15 bl15 blb15 dq15 Q15 pch_b wden se VDD VSS hl_column
 
 * periphery wire loads
-* The lengths follow the drawn blocks, with the controller at the lower left corner beside the decoder's
-* address and enable inputs, the decoder to the left of the rows and the column slices below the columns at
-* the column pitch. The decoder's extraction holds its own address and enable lanes. Each load is scaled by
-* the kit's sw_fox_cap, so that it follows the corner's cap setting.
-* drawn cell pitch of layout/hl_array.py along a row, drawn width of layout/hl_decoder.py (um)
+* The controller sits below the decoder, beside the first column slice, so its column control lines and write
+* data start at the slices' edge and its address and enable outputs enter the decoder's lower edge. The
+* decoder's extraction holds its own address and enable lanes. Each load is scaled by the kit's sw_fox_cap,
+* so that it follows the corner's cap setting.
+* drawn cell pitch of layout/hl_array.py along a row, and the run from the controller's outputs to the
+* first column slice (um)
 .param column_pitch = 6.82
-.param decoder_width = 76.52
+.param controller_hop = 10
 .param wire_per_um = 0.16f
 
 * control lines across the columns
-cpch_b pch_b VSS {wire_per_um*sw_fox_cap*(decoder_width + 16*column_pitch)}
-cse se VSS {wire_per_um*sw_fox_cap*(decoder_width + 16*column_pitch)}
-cwden wden VSS {wire_per_um*sw_fox_cap*(decoder_width + 16*column_pitch)}
+cpch_b pch_b VSS {wire_per_um*sw_fox_cap*(controller_hop + 16*column_pitch)}
+cse se VSS {wire_per_um*sw_fox_cap*(controller_hop + 16*column_pitch)}
+cwden wden VSS {wire_per_um*sw_fox_cap*(controller_hop + 16*column_pitch)}
 
 * write data to each column
-cdq0 dq0 VSS {wire_per_um*sw_fox_cap*(decoder_width + 0.5*column_pitch)}
-cdq1 dq1 VSS {wire_per_um*sw_fox_cap*(decoder_width + 1.5*column_pitch)}
-cdq2 dq2 VSS {wire_per_um*sw_fox_cap*(decoder_width + 2.5*column_pitch)}
-cdq3 dq3 VSS {wire_per_um*sw_fox_cap*(decoder_width + 3.5*column_pitch)}
-cdq4 dq4 VSS {wire_per_um*sw_fox_cap*(decoder_width + 4.5*column_pitch)}
-cdq5 dq5 VSS {wire_per_um*sw_fox_cap*(decoder_width + 5.5*column_pitch)}
-cdq6 dq6 VSS {wire_per_um*sw_fox_cap*(decoder_width + 6.5*column_pitch)}
-cdq7 dq7 VSS {wire_per_um*sw_fox_cap*(decoder_width + 7.5*column_pitch)}
-cdq8 dq8 VSS {wire_per_um*sw_fox_cap*(decoder_width + 8.5*column_pitch)}
-cdq9 dq9 VSS {wire_per_um*sw_fox_cap*(decoder_width + 9.5*column_pitch)}
-cdq10 dq10 VSS {wire_per_um*sw_fox_cap*(decoder_width + 10.5*column_pitch)}
-cdq11 dq11 VSS {wire_per_um*sw_fox_cap*(decoder_width + 11.5*column_pitch)}
-cdq12 dq12 VSS {wire_per_um*sw_fox_cap*(decoder_width + 12.5*column_pitch)}
-cdq13 dq13 VSS {wire_per_um*sw_fox_cap*(decoder_width + 13.5*column_pitch)}
-cdq14 dq14 VSS {wire_per_um*sw_fox_cap*(decoder_width + 14.5*column_pitch)}
-cdq15 dq15 VSS {wire_per_um*sw_fox_cap*(decoder_width + 15.5*column_pitch)}
+cdq0 dq0 VSS {wire_per_um*sw_fox_cap*(controller_hop + 0.5*column_pitch)}
+cdq1 dq1 VSS {wire_per_um*sw_fox_cap*(controller_hop + 1.5*column_pitch)}
+cdq2 dq2 VSS {wire_per_um*sw_fox_cap*(controller_hop + 2.5*column_pitch)}
+cdq3 dq3 VSS {wire_per_um*sw_fox_cap*(controller_hop + 3.5*column_pitch)}
+cdq4 dq4 VSS {wire_per_um*sw_fox_cap*(controller_hop + 4.5*column_pitch)}
+cdq5 dq5 VSS {wire_per_um*sw_fox_cap*(controller_hop + 5.5*column_pitch)}
+cdq6 dq6 VSS {wire_per_um*sw_fox_cap*(controller_hop + 6.5*column_pitch)}
+cdq7 dq7 VSS {wire_per_um*sw_fox_cap*(controller_hop + 7.5*column_pitch)}
+cdq8 dq8 VSS {wire_per_um*sw_fox_cap*(controller_hop + 8.5*column_pitch)}
+cdq9 dq9 VSS {wire_per_um*sw_fox_cap*(controller_hop + 9.5*column_pitch)}
+cdq10 dq10 VSS {wire_per_um*sw_fox_cap*(controller_hop + 10.5*column_pitch)}
+cdq11 dq11 VSS {wire_per_um*sw_fox_cap*(controller_hop + 11.5*column_pitch)}
+cdq12 dq12 VSS {wire_per_um*sw_fox_cap*(controller_hop + 12.5*column_pitch)}
+cdq13 dq13 VSS {wire_per_um*sw_fox_cap*(controller_hop + 13.5*column_pitch)}
+cdq14 dq14 VSS {wire_per_um*sw_fox_cap*(controller_hop + 14.5*column_pitch)}
+cdq15 dq15 VSS {wire_per_um*sw_fox_cap*(controller_hop + 15.5*column_pitch)}
 .ends hoard_latch

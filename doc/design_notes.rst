@@ -184,3 +184,35 @@ offset at about 0.7 of its size, so it stays at 2/0.25 um.
 The narrower amplifier takes 163 fJ a read at tt, 1.8 V, against 248 fJ, and the macro's read energy fell to
 7.16 pJ (energy bench, tt, 1.8 V, extracted array). Offset sigma rose from about 9 to at most 15 mV, against
 splits of more than 150 mV at every corner.
+
+Drawn sense amplifier too slow and too costly
+---------------------------------------------
+
+The first drawing of the sense amplifier put 3.7 fF of wiring on each deciding node, 1.05 fF between them and
+3.6 fF on RELEASE. Simulated extracted in the macro, beside the drawn precharge and output latch, it took the
+access at ss_cold, 1.62 V from 4.38 to 4.84 ns and the read at tt, 1.8 V from 7.42 to 8.40 pJ, and at fs_hot,
+1.2 V the offset bench found no clear decision within the sense window in 9 of 10 samples. The bitlines had
+settled 0.6 ns before SE rose at ss_cold, so SE now fires two chain stages earlier in both modes and its window
+is two stages longer, with the read ending where it did. The amplifier was redrawn with the latch, its precharge
+devices and the output buffers' gates side by side, which brought the deciding nodes to 1.8 fF, RELEASE to 2.5
+fF and X and XB to 1.0 fF. The RWLB pull-down, whose 12 um2 gate the row's tail inverter charged on every read,
+was narrowed from 24 to 13.44 um, which read no slower at ss_cold and raised the smallest split at ff_hot. The
+controller moved below the decoder beside the first column slice, which shortens SE and PCH_B by the decoder's
+width. The access at ss_cold, 1.62 V is now 4.64 ns, the read 7.95 pJ, and all 30 offset samples at fs_hot,
+1.2 V decide (sigma 10.2 mV), in runs with the array, precharge, amplifier and output latch extracted.
+
+Fingers of the drawn decoder and write driver
+---------------------------------------------
+
+The drawn row decoder splits each row's RWLB pull-down into 32 fingers and its WL pull-up into 16, and the drawn
+write driver splits each bitline's drivers into 22, so the extracted netlists hold about 1,400 more transistors
+than the schematics. Each kit transistor costs ngspice close to 1 MB of memory, and a macro run with every block
+extracted took 5.3 GB against 3.4 GB with the decoder and write driver on their schematics. Six such runs do not
+fit in the 24 GB of the machine. The macro benches therefore keep those two schematics, and the drawn blocks'
+configuration, whose checkerboard simulates every block extracted, runs four at a time.
+
+With every block extracted (commit a98a70f) the low-power write took 11.64 ns at sf_cold, 1.2 V, against 9.90 ns
+with the decoder and write driver on their schematics, and the read took 8.28 pJ at tt, 1.8 V, against 7.95 pJ.
+In the drawn write driver each bitline runs 37 um through the block on metal 2 and picks up 15 fF of wiring, and
+the drawn decoder adds 25 to 33 fF to each predecode line and about 25 fF to WLEN_R and WLEN_W. Both rows stay
+open in signoff/pending until the write path and the decoder's lanes are reworked.

@@ -2,6 +2,7 @@
 
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 import gdstk
 
@@ -217,3 +218,12 @@ def cut(cell, layer, x, y):
     """One contact or via of the given layer centred at (x, y), for wires drawn apart that enclose it."""
     size = CONTACT if layer in (LICON, MCON) else {VIA: 0.15, VIA2: 0.2, VIA3: 0.2}[layer]
     rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def save(name, cells, argv):
+    """Write the cells to the GDS file named on the command line, or to build/gds/NAME.gds."""
+    target = Path(argv[1]) if len(argv) > 1 else Path("build/gds") / f"{name}.gds"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library(name, unit=1e-6, precision=1e-9)
+    library.add(*cells)
+    library.write_gds(target)

@@ -2,12 +2,11 @@
 """Draw the 16 x 16 hl_bitcell array into build/gds/hl_array.gds (top cell hl_array)."""
 
 import sys
-from pathlib import Path
 
 import gdstk
 
 from devices import (DIFF, LI, LICON, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA, VIA2, label,
-                     rect, snap)
+                     rect, save, snap)
 
 ROWS = 16
 COLUMNS = 16
@@ -178,9 +177,5 @@ def array(bit):
 
 
 if __name__ == "__main__":
-    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/gds/hl_array.gds")
-    target.parent.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library("hl_array", unit=1e-6, precision=1e-9)
     bit = bitcell()
-    library.add(bit, array(bit))
-    library.write_gds(target)
+    save("hl_array", [bit, array(bit)], sys.argv)

@@ -2,12 +2,11 @@
 """Draw the 4-to-16 row decoder into build/gds/hl_decoder.gds (top cell hl_decoder)."""
 
 import sys
-from pathlib import Path
 
 import gdstk
 
 from devices import (END_COLUMN, LI, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, PSDM, VIA, VIA2, cut, footprint,
-                     label, mos, rect, snap, tap)
+                     label, mos, rect, save, snap, tap)
 from hl_array import HEIGHT as ROW_PITCH
 
 ROWS = 16
@@ -547,6 +546,4 @@ def decoder():
 
 
 if __name__ == "__main__":
-    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/gds/hl_decoder.gds")
-    target.parent.mkdir(parents=True, exist_ok=True)
-    decoder().write_gds(target)
+    save("hl_decoder", decoder().cells, sys.argv)

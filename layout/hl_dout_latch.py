@@ -3,12 +3,11 @@
 
 import math
 import sys
-from pathlib import Path
 
 import gdstk
 
-from devices import (LI, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, footprint, label, mos, poly_contact, rect, stack,
-                     tap)
+from devices import (LI, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, footprint, label, mos, poly_contact, rect, save,
+                     stack, tap)
 from hl_array import WIDTH
 
 AXIS = WIDTH / 2
@@ -119,8 +118,4 @@ def latch():
 
 
 if __name__ == "__main__":
-    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/gds/hl_dout_latch.gds")
-    target.parent.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library("hl_dout_latch", unit=1e-6, precision=1e-9)
-    library.add(*latch())
-    library.write_gds(target)
+    save("hl_dout_latch", latch(), sys.argv)

@@ -2,11 +2,10 @@
 """Draw the bitline precharge and equaliser of one column into build/gds/hl_precharge.gds."""
 
 import sys
-from pathlib import Path
 
 import gdstk
 
-from devices import END_COLUMN, LI, MET1, MET2, NSDM, NWELL, footprint, label, mos, rect, stack, tap
+from devices import END_COLUMN, LI, MET1, MET2, NSDM, NWELL, footprint, label, mos, rect, save, stack, tap
 from hl_array import STRIP, WIDTH
 
 AXIS = WIDTH / 2
@@ -65,8 +64,4 @@ def precharge():
 
 
 if __name__ == "__main__":
-    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/gds/hl_precharge.gds")
-    target.parent.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library("hl_precharge", unit=1e-6, precision=1e-9)
-    library.add(precharge())
-    library.write_gds(target)
+    save("hl_precharge", [precharge()], sys.argv)

@@ -2,13 +2,12 @@
 """Draw hl_sense_amp (spice/hl_sense_amp.sp) into build/gds/hl_sense_amp.gds, one column pitch wide."""
 
 import sys
-from pathlib import Path
 from types import SimpleNamespace
 
 import gdstk
 
-from devices import (DIFF, LI, LI_END, LICON, LVTN, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, POLY, PSDM, VIA,
-                     contacts, footprint, label, mos, poly_contact, rect, snap, stack, tap)
+from devices import (DIFF, LI, LICON, LI_END, LVTN, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, POLY, PSDM, VIA,
+                     contacts, footprint, label, mos, poly_contact, rect, save, snap, stack, tap)
 
 WIDTH = 6.82
 AXIS = WIDTH / 2
@@ -371,9 +370,4 @@ def draw():
 
 
 if __name__ == "__main__":
-    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/gds/hl_sense_amp.gds")
-    target.parent.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library("hl_sense_amp", unit=1e-6, precision=1e-9)
-    cell, _ = draw()
-    library.add(cell)
-    library.write_gds(target)
+    save("hl_sense_amp", [draw()[0]], sys.argv)

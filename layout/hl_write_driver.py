@@ -2,12 +2,11 @@
 """Draw hl_write_driver (spice/hl_write_driver.sp) into build/gds/hl_write_driver.gds, one column pitch wide."""
 
 import sys
-from pathlib import Path
 
 import gdstk
 
 from devices import (LI, MCON, MET1, MET2, MET3, NSDM, NWELL, POLY, PSDM, VIA, footprint, label, mos, poly_contact,
-                     rect, stack, tap)
+                     rect, save, stack, tap)
 
 WIDTH = 6.82
 AXIS = WIDTH / 2
@@ -273,9 +272,4 @@ def draw():
 
 
 if __name__ == "__main__":
-    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/gds/hl_write_driver.gds")
-    target.parent.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library("hl_write_driver", unit=1e-6, precision=1e-9)
-    cell, _ = draw()
-    library.add(cell)
-    library.write_gds(target)
+    save("hl_write_driver", [draw()[0]], sys.argv)

@@ -214,5 +214,6 @@ configuration, whose checkerboard simulates every block extracted, runs four at 
 With every block extracted (commit a98a70f) the low-power write took 11.64 ns at sf_cold, 1.2 V, against 9.90 ns
 with the decoder and write driver on their schematics, and the read took 8.28 pJ at tt, 1.8 V, against 7.95 pJ.
 In the drawn write driver each bitline runs 37 um through the block on metal 2 and picks up 15 fF of wiring, and
-the drawn decoder adds 25 to 33 fF to each predecode line and about 25 fF to WLEN_R and WLEN_W. Both rows stay
-open in signoff/pending until the write path and the decoder's lanes are reworked.
+the drawn decoder adds 25 to 33 fF to each predecode line and about 25 fF to WLEN_R and WLEN_W. The project row
+periphery_in_macro in signoff/pending keeps both figures until the write path and the decoder's lanes are
+reworked.

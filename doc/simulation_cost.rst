@@ -22,8 +22,12 @@ because every kit device brings its internal drain, source and body nodes. One n
      - 72 s
 
 A macro clock cycle therefore costs about 14 s with KLU, against the 40 s that the sign-off time allows, and
-every simulation runs with KLU (the configuration's spice options). A run takes about 3.1 GB of memory, so
-sign-off runs six simulations at a time (``-j 6``) to stay within 24 GB.
+every simulation runs with KLU (the configuration's spice options). Memory follows the number of kit
+transistors, at close to 1 MB each. A macro run took 3.1 GB with only the array extracted, 3.4 GB with the
+precharge, sense amplifier and output latch extracted as well, and 5.3 GB with every block extracted, because
+the drawn decoder and write driver split their wide devices into about 1,400 fingers. Sign-off therefore runs
+the macro's configuration six at a time (``-j 6``) and the drawn blocks' configuration, whose checkerboard
+simulates every block extracted, four at a time (``-j 4``), to stay within 24 GB.
 
 In the sign-off run, six at a time on eight cores, the macro benches took 56 to 64 s for the write bench (three
 cycles), 76 to 102 s for the read benches (four cycles), 155 to 183 s for the checkerboard (eight cycles) and

@@ -73,7 +73,8 @@ capture latches open again when CLK falls, so CLK must stay high until the acces
 project rows access_end_fast and access_end_lp hold. The testbenches clock fast mode at 10 ns with 5 ns high and
 low-power mode at 50 ns with 25 ns high, with every input changed 10 % of a cycle after CLK falls and held until
 10 % of a cycle after the next falling edge. The fast-mode high time is published 0.5 ns longer than the benches
-run it, to leave room for the periphery's wiring, which is still estimated. Setup and hold times shorter than that were not characterised.
+run it, to leave room for the wiring of the drawn decoder and write driver, which the macro benches still
+simulate from their schematics. Setup and hold times shorter than that were not characterised.
 
 SPEED may change only in a cycle with CE low, fast mode may be selected only while VDD is at least 1.62 V, and
 the supply may move only while the macro is idle. Q is undefined after power-up until the first read. One rising
@@ -164,7 +165,33 @@ drawn layout (the area from signoff's lvs check, the capacitances from Magic's e
      - 26.3 fF
      - 14.4 fF
 
-The periphery is not drawn yet, and its wire loads are estimated from the array's drawn pitch.
+The periphery is drawn as well. Each column slice stacks the precharge, sense amplifier, output latch and write
+driver at the column pitch, and the decoder stands to the left of the rows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Drawn size
+     - Area (signoff's lvs check)
+   * - hl_precharge
+     - 6.82 by 2.10 um
+     - 14.3 um2
+   * - hl_sense_amp
+     - 6.82 by 18.36 um
+     - 125.2 um2
+   * - hl_dout_latch
+     - 6.82 by 4.70 um
+     - 32.1 um2
+   * - hl_write_driver
+     - 6.82 by 36.97 um
+     - 252.1 um2
+   * - hl_decoder
+     - 76.52 by 63.13 um
+     - 4830 um2
+
+The wires between the blocks (PCH_B, SE, WDEN and the write data along the column slices) are not drawn and
+stay estimated from these dimensions, with the controller below the decoder beside the first column slice.
 
 Blocks
 ------
@@ -196,7 +223,7 @@ Blocks
      - NAND set-reset latch and a 1.5/0.25 and 0.55/0.15 um Q inverter
    * - hl_decoder
      - spice/hl_decoder.sp
-     - NAND2 predecode, NOR2 row select, 10/0.25 um WL pull-up, 24/0.5 um RWLB tail, 6/0.15 um RWLB pull-up off
+     - NAND2 predecode, NOR2 row select, 10/0.25 um WL pull-up, 13.44/0.5 um RWLB tail, 6/0.15 um RWLB pull-up off
        while WDEN, 0.42/1 um keeper
    * - hl_ctrl
      - rtl/hl_ctrl.sv

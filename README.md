@@ -77,11 +77,11 @@ signoff/pending.
 | command | what it does |
 |---|---|
 | `make sim` | the macro writes two rows and reads them and their neighbours back at tt, in low-power mode at 1.2 V and in fast mode at 1.8 V |
-| `make check` | the project's tests (pytest), then `signoff run` on the drawn array (signoff/hl_array.toml) and on the macro (signoff/hoard_latch.toml), then prints signoff/pending |
+| `make check` | the project's tests (pytest), then `signoff run` on the drawn blocks (signoff/hl_array.toml) and on the macro (signoff/hoard_latch.toml), then prints signoff/pending |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.rst) |
 
 `make build` types out the controller's netlist (Yosys, then rtl/to_spice.py), the array (spice/gen_array.py),
-the macro testbenches (benches/gen_benches.py) and the array's layout (layout/hl_array.py, with gdstk) into
+the macro testbenches (benches/gen_benches.py) and the layout of every drawn block (layout/, with gdstk) into
 build/. CI runs `.ci/run`, which installs pytest and gdstk, runs `make build` and `make check`, fails when a
 sign-off says SIGNOFF FAIL, and prints its wall time and CPU time at the end.
 
@@ -94,7 +94,7 @@ has items that are not met or not built yet, and each of them is listed with its
 | folder | contents |
 |---|---|
 | spice/ | one block a file, the macro netlist hoard_latch.sp and the array generator |
-| layout/ | the array's layout script and the reader of its extracted line capacitances |
+| layout/ | one layout script a block, the shared device drawing (devices.py) and the reader of extracted line capacitances |
 | rtl/ | the controller, its Yosys script and the netlist writer |
 | benches/ | ngspice testbenches; benches/macro/ is typed out by benches/gen_benches.py |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |

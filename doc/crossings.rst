@@ -38,7 +38,9 @@ periphery wires, which are scaled by the kit's sw_fox_cap, and the extracted arr
 Results
 -------
 
-The runs used the circuits of commit 0655073 with the extracted array (``signoff sim benches/crossings.toml
+These crossings were not run again after the periphery was drawn: the sense-enable timing, the RWLB pull-down
+and the sense amplifier's layout changed after them (doc/design_notes.rst), and the figures below are those of
+the earlier circuits. The runs used the circuits of commit 0655073 with the extracted array (``signoff sim benches/crossings.toml
 ... --samples 0``, run folders build/crossings/). The read figures come from read_lp at 1.2 V and read_fast at
 1.62 and 1.98 V. The write figures come from write_lp, the low-power write, which was also run at 1.62 and
 1.98 V, above the mode's published supply, as a stress of the write path. The offset is the nominal amplifier's

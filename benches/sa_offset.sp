@@ -184,10 +184,7 @@ let steps = 12
 let step = 0
 let resolution = 1
 let resolved = 0
-let bracket = 0.7
-if fast = 0
-  let bracket = 0.75
-end
+let bracket = 1
 let low = -bracket
 let high = bracket
 let low_split = 0
@@ -209,8 +206,9 @@ let decide_b_off = 0
 let dead_band = 5
 
 * bisection on the read drive, between reads of BL (-1 is a full read) and of BLB (1)
-* The bracket ends at a drive of 0.7, or 0.75 in low-power mode, and a larger offset clips. The
-* slowest read, at ss_cold, 1.2 V, gave 35 mV at a drive of 0.61.
+* The bracket ends at the full supply on the reading cell, and a larger offset clips. The reading
+* cell has its own mismatch: a weak one at ss_cold, 1.2 V gave 11.7 mV at a drive of 0.75, short of
+* its amplifier's offset of 16.2 mV, and 17.0 mV at 0.91.
 * Each end keeps the split that its read gave. The outputs are read where SE falls back through half
 * the supply, the end of the macro's window, or earlier once one output is down at a twentieth of the
 * supply and the other above three quarters, because the latch then holds that state. The side is

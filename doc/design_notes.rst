@@ -217,3 +217,12 @@ In the drawn write driver each bitline runs 37 um through the block on metal 2 a
 the drawn decoder adds 25 to 33 fF to each predecode line and about 25 fF to WLEN_R and WLEN_W. The project row
 periphery_in_macro in signoff/pending keeps both figures until the write path and the decoder's lanes are
 reworked.
+
+Offset search short of a weak reading cell
+------------------------------------------
+
+In the CI run of commit af8c2a2, sample 7 of the offset bench at ss_cold, 1.2 V printed no offset: the search
+ended at a drive of 0.75 on the reading cell, whose read gave only 11.7 mV of split there, and the amplifier
+had not changed its decision. The reading cell has its own mismatch, and this one was weak. The search now
+reaches the full supply on the reading cell in both modes, and the sample gives -16.2 mV at a split of 17.0 mV.
+Two samples at ss_cold, 1.62 V moved by less than the 1 mV resolution with the wider search.

@@ -84,8 +84,9 @@ Timing and power
 ----------------
 
 The figures are listed with their limits, worst corner and source in the results table of the README. The
-published figures beside the specification's rows come from the same CI run, with the array extracted from
-its layout:
+published figures beside the specification's rows come from the same CI run (commit af6e8cf), with the array,
+precharge, sense amplifier and output latch extracted from their layouts and the decoder and write driver on
+their schematics:
 
 .. list-table::
    :header-rows: 1
@@ -95,31 +96,31 @@ its layout:
      - Value
    * - standby current a bit, whole macro, CLK low
      - 1.4 V, ff_hot
-     - 131 pA
+     - 121 pA
    * - read energy, low-power mode
      - 1.2 V, tt
-     - 3.12 pJ
+     - 3.56 pJ
    * - read energy, fast mode
      - 1.8 V, tt
-     - 7.16 pJ
+     - 7.95 pJ
    * - write energy and peak supply current, low-power mode
      - 1.2 V, tt
-     - 16.1 pJ, 7.74 mA
+     - 15.9 pJ, 8.15 mA
    * - write energy and peak supply current, low-power mode
      - 1.2 V, sf_cold
-     - 25.3 pJ, 7.02 mA
+     - 25.6 pJ, 6.99 mA
    * - write energy and peak supply current, fast mode
      - 1.8 V, tt
-     - 33.1 pJ, 28.0 mA
+     - 33.0 pJ, 29.1 mA
    * - write energy and peak supply current, fast mode
      - 1.98 V, ff_hot
-     - 37.3 pJ, 34.8 mA
+     - 37.3 pJ, 36.1 mA
 
 The energies are the macro's own supply charge over one whole cycle, from the access's input change to the
 next one. Write energy is high because every unselected cell connects its row ground to one bitline through
 its conducting buffer, and while the bitlines are driven the row grounds are held only by keepers, so current
 flows from each driven-high bitline through two buffers into a driven-low one. The drive now ends two chain
-stages after the word line, which cut the low-power write energy at tt from 29.8 to 16.1 pJ, but in fast mode most
+stages after the word line, which cut the low-power write energy at tt from 29.8 to 16.1 pJ (15.9 pJ now), but in fast mode most
 of the write energy is still this bridge.
 
 Read waveforms

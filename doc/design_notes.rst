@@ -198,8 +198,9 @@ devices and the output buffers' gates side by side, which brought the deciding n
 fF and X and XB to 1.0 fF. The RWLB pull-down, whose 12 um2 gate the row's tail inverter charged on every read,
 was narrowed from 24 to 13.44 um, which read no slower at ss_cold and raised the smallest split at ff_hot. The
 controller moved below the decoder beside the first column slice, which shortens SE and PCH_B by the decoder's
-width. The access at ss_cold, 1.62 V is now 4.64 ns, the read 7.95 pJ, and all 30 offset samples at fs_hot,
-1.2 V decide (sigma 10.2 mV), in runs with the array, precharge, amplifier and output latch extracted.
+width. In the CI run of commit af6e8cf, with the array, precharge, amplifier and output latch extracted, the access at
+ss_cold, 1.62 V is 4.59 ns, the read 7.95 pJ, and every offset sample decides at every corner and supply
+(sigma at most 10.7 mV at 1.2 V and 12.9 mV in fast mode).
 
 Fingers of the drawn decoder and write driver
 ---------------------------------------------
@@ -211,8 +212,8 @@ extracted took 5.3 GB against 3.4 GB with the decoder and write driver on their 
 fit in the 24 GB of the machine. The macro benches therefore keep those two schematics, and the drawn blocks'
 configuration, whose checkerboard simulates every block extracted, runs four at a time.
 
-With every block extracted (commit a98a70f) the low-power write took 11.64 ns at sf_cold, 1.2 V, against 9.90 ns
-with the decoder and write driver on their schematics, and the read took 8.28 pJ at tt, 1.8 V, against 7.95 pJ.
+With every block extracted (commit a98a70f) the low-power write took 11.64 ns at sf_cold, 1.2 V, against 9.72 ns
+with the decoder and write driver on their schematics (CI run of commit af6e8cf), and the read took 8.28 pJ at tt, 1.8 V, against 7.95 pJ.
 In the drawn write driver each bitline runs 37 um through the block on metal 2 and picks up 15 fF of wiring, and
 the drawn decoder adds 25 to 33 fF to each predecode line and about 25 fF to WLEN_R and WLEN_W. The project row
 periphery_in_macro in signoff/pending keeps both figures until the write path and the decoder's lanes are

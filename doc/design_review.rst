@@ -5,8 +5,8 @@ Findings DR1 to DR10 came from reading the plan before design work, with hand ca
 model and Liberty files. Each finding below gives the failing case, its severity, the fix built into the design, and the test or
 run that covers it. Findings R1 and R2 came from a second reading of the plan and the specification and had not
 been simulated when they were filed. Cases R3 to R11 came from the review of the first circuit. The state
-column gives the figure of the covering rows in the sign-off run recorded in the README, with the array
-extracted from its layout.
+column gives the figure of the covering rows in the sign-off run recorded in the README, with the array,
+precharge, sense amplifier and output latch extracted from their layouts.
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +74,7 @@ extracted from its layout.
      - Short checkerboard at every corner, the full march at tt only, the split printed by the read
        bench, write_margin as one .dc sweep, sa_offset capped at 9 short transients.
      - The duration that .ci/run prints, and the cycle cost in doc/simulation_cost.rst.
-     - missed: the CI run took 67 minutes and 380 CPU-minutes on the extracted array; in signoff/pending
+     - missed: the CI run took 81 minutes and 418 CPU-minutes; in signoff/pending
    * - DR8
      - The kit's cell netlists carry no junction areas and the controller's nets no wire load, so the chain
        runs 25 to 35 % fast in simulation.
@@ -130,7 +130,7 @@ extracted from its layout.
      - sa_offset and its offset-sigma rows; tests/test_sense_amp.py reads back a known 20 mV source in series
        with one input gate, in both signs, and shows a 20 mV source on a precharge gate moving the offset by
        less than 2 mV.
-     - met: offset sigma at most 9.42 mV at 1.2 V and 12.35 mV in fast mode (30 samples at every corner, every sample resolved); the known-shift tests pass
+     - met on the drawn amplifier: offset sigma at most 10.7 mV at 1.2 V and 12.9 mV in fast mode (30 samples at every corner, every sample resolved); the known-shift tests pass
    * - R4
      - write_margin left its own worst cell, xr15c0, without an .ic, and in 53 of 124 samples the measured flip
        came from start-up.
@@ -139,7 +139,7 @@ extracted from its layout.
        already in its new state at the ramp start, or back in its old state at the end, prints no margin.
      - write_margin with 30 samples at every corner; tests/test_measurements.py runs the bench's measurements
        on known waveforms, with a flip during start-up, a flip back and a missing node.
-     - met: 287 mV at fs_hot, 1.2 V (mean minus 3 sigma of 30 samples), every sample written by its word line
+     - met: 286 mV at fs_hot, 1.2 V (mean minus 3 sigma of 30 samples), every sample written by its word line
    * - R5
      - The read energy window opened at the CLK edge, after the address had changed, and the row passed at
        7.93 pJ against 8 pJ.
@@ -148,7 +148,7 @@ extracted from its layout.
        sized to the extracted loads, and the sense amplifier was reworked for energy.
      - read_energy and the project row read_energy_goal (at most 7.2 pJ); the window's test in
        tests/test_measurements.py.
-     - met: 7.16 pJ at tt, 1.8 V on the extracted array
+     - met: 7.95 pJ at tt, 1.8 V with the array, precharge, sense amplifier and output latch extracted; the goal of 7.2 pJ is missed and listed in signoff/pending, and with every block extracted the read takes 8.28 pJ (project row periphery_in_macro)
    * - R6
      - WDEN stayed high six chain stages after WL fell, and the unselected row grounds bridged driven-high and
        driven-low bitlines for that time (29.8 pJ at tt, 1.2 V).
@@ -158,7 +158,7 @@ extracted from its layout.
        one 14 (was 18).
      - The published rows write_energy_fast, write_energy_lp_sf_cold, write_energy_fast_ff_hot and their peak
        currents; write_bitlines_lp and write_bitlines_fast.
-     - low-power write 16.1 pJ at tt, 1.2 V (was 29.8 pJ) and 25.3 pJ at sf_cold (was 55.3 pJ); fast-mode write 33.1 pJ at tt, 1.8 V, not halved, because the row-ground bridge remains while the bitlines are driven
+     - low-power write 15.9 pJ at tt, 1.2 V (was 29.8 pJ) and 25.6 pJ at sf_cold (was 55.3 pJ); fast-mode write 33.0 pJ at tt, 1.8 V, not halved, because the row-ground bridge remains while the bitlines are driven
    * - R7
      - The offset's mean was left out of the split goals, and the bisection clipped silently at 64 mV.
      - Hides a function miss
@@ -166,7 +166,7 @@ extracted from its layout.
        either sign of the mean. The search covers the whole read, and a sample that clips or stays undecided
        at the end of the SE window prints no offset, which fails its row.
      - The goals split_margin_*; tests/test_sense_amp.py (a 1 V shift must clip and fail).
-     - met: smallest margin 128 mV at ff_hot, 1.2 V; every sample resolved at every corner and supply
+     - met: smallest margin 154 mV at ff_hot, 1.2 V; every sample resolved at every corner and supply, once the search reached the full supply on the reading cell (doc/design_notes.rst)
    * - R8
      - Nothing judged read_fast.errors at 1.62 V, and access took the first crossing of Q.
      - Hides a function miss
@@ -188,11 +188,11 @@ extracted from its layout.
      - The array is extracted from its layout. The periphery's wire estimates are taken from the drawn cell
        pitch (6.82 by 1.58 um) and scaled by the kit's sw_fox_cap, and the controller's nets carry them.
      - tests/test_to_spice.py; the access rows at every corner; the wire-load crossings in doc/crossings.rst.
-     - in place: access_fast and access_lp met at every corner on the extracted array
+     - in place: every block but the controller is drawn, and access_fast and access_lp are met at every corner with the array, precharge, sense amplifier and output latch extracted
    * - R11
      - At ss_cold, 1.62 V, SE ended 0.2 to 0.3 ns before CLK fell at the published 5 ns minimum high time.
      - Breaks function after extraction
      - The fast-mode minimum CLK high time is published at 5.5 ns, and the end of every access (SE and PCH_B
        back low) is held within 90 % of the published high time in both modes.
      - access_end_fast (at most 4.95 ns) and access_end_lp (at most 22.5 ns) at every corner.
-     - met: the access ends 4.56 ns after CLK at ss_cold, 1.62 V, and 20.2 ns at ss_cold, 1.2 V
+     - met: the access ends 4.58 ns after CLK at ss_cold, 1.62 V, and 20.3 ns at ss_cold, 1.2 V

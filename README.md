@@ -30,47 +30,50 @@ only in the read-pulse and sense-enable timing.
 
 ## Results
 
-The table gives the worst figure over the corners that each row names, from the CI run of commit 1ba8385
+The table gives the worst figure over the corners that each row names, from the CI run of commit af6e8cf
 (`.ci/run` on a clean clone, which runs `signoff run signoff/hl_array.toml` and `signoff run
-signoff/hoard_latch.toml`). Every macro bench simulates the bit-cell array extracted from its drawn layout
-(layout/hl_array.py, Magic, capacitance only) with the periphery on its schematic (transistors with junction
-areas and wire loads estimated from the drawn pitch; kit cells from their extracted layouts). That is the
-source named "extracted array" below. The periphery is not drawn yet.
+signoff/hoard_latch.toml`). Every macro bench simulates the bit-cell array, the precharge, the sense amplifier
+and the output latch extracted from their drawn layouts (layout/, Magic, capacitance only), with the decoder and
+the write driver on their schematics and the wires between the blocks estimated from the drawn dimensions; kit
+cells come from their extracted layouts. That is the source named "extracted" below. The drawn decoder and
+write driver are simulated extracted only in the checkerboard of signoff/hl_array.toml, because their fingers
+raise a macro run from 3.4 to 5.3 GB of memory; signoff/pending gives what they do to the read energy and the
+low-power write.
 
 | row | limit | worst figure | corner and supply | source | state |
 |---|---|---|---|---|---|
-| access_fast: read access time, fast mode | at most 5 ns | 4.23 ns | ss_cold, 1.62 V | extracted array | met |
-| access_lp: read access time, low-power mode | at most 30 ns | 15.4 ns | ss_cold, 1.2 V | extracted array | met |
-| write_lp: write time, low-power mode | at most 10 ns | 9.82 ns | sf_cold, 1.2 V | extracted array | met |
-| write_margin: mean minus 3 sigma, 30 samples | at least 150 mV | 287 mV | fs_hot, 1.2 V | extracted array | met |
+| access_fast: read access time, fast mode | at most 5 ns | 4.59 ns | ss_cold, 1.62 V | extracted | met |
+| access_lp: read access time, low-power mode | at most 30 ns | 17.0 ns | ss_cold, 1.2 V | extracted | met |
+| write_lp: write time, low-power mode | at most 10 ns | 9.72 ns | sf_cold, 1.2 V | extracted | met |
+| write_margin: mean minus 3 sigma, 30 samples | at least 150 mV | 286 mV | fs_hot, 1.2 V | extracted array, decoder and write driver schematic | met |
 | hold_leakage: array, a bit | at most 1000 pA (stretch 300 pA) | 18.5 pA | ff_hot, 1.4 V | extracted array | met, stretch met |
-| read_energy: fast mode | at most 8 pJ (project goal 7.2 pJ) | 7.16 pJ | tt, 1.8 V | extracted array | met, goal met |
-| split over offset sigma, low-power mode | at least 6 | 19.8 | ff_hot, 1.2 V (187 mV over 9.42 mV) | extracted array and amplifier schematic | met at every corner |
-| split over offset sigma, fast mode (project rows) | at least 6 | 21.4 | ff_hot, 1.62 V (226 mV over 10.56 mV) | extracted array and amplifier schematic | met at every corner, 1.62 and 1.98 V |
-| split minus offset mean and 6 sigma (project goals) | at least 0 | 128 mV | ff_hot, 1.2 V (187 mV, mean 2.5 mV, sigma 9.42 mV) | extracted array and amplifier schematic | met at every corner and supply (45 goals) |
-| function_tt: march, both modes | 0 errors | 0 | tt, 1.2 and 1.8 V | extracted array | met |
-| function_corners: checkerboard, both modes | 0 errors | 0 | every corner, 1.2 and 1.98 V | extracted array | met |
-| checkerboard_extracted (hl_array configuration) | 0 errors | 0 | tt, ss_cold, ff_hot, 1.2 and 1.98 V | extracted array | figure met; open in signoff/pending until the periphery is drawn |
-| read_1v0_stretch: checkerboard at 1.0 V | 0 errors | 0 | tt, 1.0 V | extracted array | met |
-| read_errors_fast and _lp (project rows) | 0 errors | 0 | every corner, 1.62, 1.98 and 1.2 V | extracted array | met |
-| access_end_fast: end of access within 90 % of the 5.5 ns CLK high time (project row) | at most 4.95 ns | 4.56 ns | ss_cold, 1.62 V | extracted array | met |
-| access_end_lp: end of access within 90 % of the 25 ns CLK high time (project row) | at most 22.5 ns | 20.2 ns | ss_cold, 1.2 V | extracted array | met |
-| standby: whole macro, a bit (project row) | at most 2000 pA | 131 pA | ff_hot, 1.4 V | extracted array | met |
-| swing_lp: falling bitline at SE (project row) | at most 600 mV | 697 mV | ss_cold, 1.2 V | extracted array | missed, in signoff/pending |
-| swing_fast: falling bitline at SE (project row) | at most 600 mV | 582 mV | ss_cold, 1.62 V | extracted array | met |
-| write_bitlines_lp and _fast: driven bitline off its rail (project rows) | at most 100 mV | 59.8 mV | sf_cold, 1.98 V (checkerboard) | extracted array | met |
-| mode_change: supply ramp and SPEED changes (project row) | 0 errors | 0 | tt, 1.8 and 1.2 V | extracted array | met |
-| write energy and peak current, low-power mode (published) | none | 16.1 pJ, 7.74 mA at tt; 25.3 pJ, 7.02 mA at sf_cold | 1.2 V | extracted array | recorded |
-| write energy and peak current, fast mode (published) | none | 33.1 pJ, 28.0 mA at tt, 1.8 V; 37.3 pJ, 34.8 mA at ff_hot, 1.98 V | fast mode | extracted array | recorded |
-| read energy, low-power mode (published) | none | 3.12 pJ | tt, 1.2 V | extracted array | recorded |
+| read_energy: fast mode | at most 8 pJ (project goal 7.2 pJ) | 7.95 pJ | tt, 1.8 V | extracted | met, goal missed (signoff/pending) |
+| split over offset sigma, low-power mode | at least 6 | 20.5 | ff_hot, 1.2 V (218 mV over 10.67 mV) | extracted | met at every corner |
+| split over offset sigma, fast mode (project rows) | at least 6 | 19.9 | ff_hot, 1.62 V (237 mV over 11.94 mV) | extracted | met at every corner, 1.62 and 1.98 V |
+| split minus offset mean and 6 sigma (project goals) | at least 0 | 154 mV | ff_hot, 1.2 V (218 mV, mean 0.43 mV, sigma 10.67 mV) | extracted | met at every corner and supply (45 goals) |
+| function_tt: march, both modes | 0 errors | 0 | tt, 1.2 and 1.8 V | extracted | met |
+| function_corners: checkerboard, both modes | 0 errors | 0 | every corner, 1.2 and 1.98 V | extracted | met |
+| checkerboard_extracted (hl_array configuration) | 0 errors | 0 | tt, ss_cold, ff_hot, 1.2 and 1.98 V | every block extracted | met (SIGNOFF PASS) |
+| read_1v0_stretch: checkerboard at 1.0 V | 0 errors | 0 | tt, 1.0 V | extracted | met |
+| read_errors_fast and _lp (project rows) | 0 errors | 0 | every corner, 1.62, 1.98 and 1.2 V | extracted | met |
+| access_end_fast: end of access within 90 % of the 5.5 ns CLK high time (project row) | at most 4.95 ns | 4.58 ns | ss_cold, 1.62 V | extracted | met |
+| access_end_lp: end of access within 90 % of the 25 ns CLK high time (project row) | at most 22.5 ns | 20.3 ns | ss_cold, 1.2 V | extracted | met |
+| standby: whole macro, a bit (project row) | at most 2000 pA | 121 pA | ff_hot, 1.4 V | extracted | met |
+| swing_lp: falling bitline at SE (project row) | at most 600 mV | 704 mV | ss_cold, 1.2 V | extracted | missed, in signoff/pending |
+| swing_fast: falling bitline at SE (project row) | at most 600 mV | 528 mV | ss_cold, 1.62 V | extracted | met |
+| write_bitlines_lp and _fast: driven bitline off its rail (project rows) | at most 100 mV | 59.7 mV | sf_cold, 1.98 V (checkerboard) | extracted | met |
+| mode_change: supply ramp and SPEED changes (project row) | 0 errors | 0 | tt, 1.8 and 1.2 V | extracted | met |
+| write energy and peak current, low-power mode (published) | none | 15.9 pJ, 8.15 mA at tt; 25.6 pJ, 6.99 mA at sf_cold | 1.2 V | extracted | recorded |
+| write energy and peak current, fast mode (published) | none | 33.0 pJ, 29.1 mA at tt, 1.8 V; 37.3 pJ, 36.1 mA at ff_hot, 1.98 V | fast mode | extracted | recorded |
+| read energy, low-power mode (published) | none | 3.56 pJ | tt, 1.2 V | extracted | recorded |
 | logic_reset: controller outputs unknown after one edge with CE low, in Icarus | 0 | 0 | tt | RTL with the kit's cell models | met |
 | model_access, logic_bench, flow_routed, flow_setup, flow_hold | as locked | none | | | not built, in signoff/pending |
 
-The array's drawn and extracted figures (cell and array area, line capacitances) are in the datasheet, and
-the results at the crossings of the specification's ranges, outside CI, are in doc/crossings.rst. That CI run
-ended with both configurations at SIGNOFF OPEN and took 4,021 s on 8 cores and 380 CPU-minutes, against the 45
-minutes and 180 CPU-minutes that the project allows (doc/simulation_cost.rst). The budget is listed in
-signoff/pending.
+The drawn blocks' sizes and the array's extracted line capacitances are in the datasheet, and the results at
+the crossings of the specification's ranges, outside CI, are in doc/crossings.rst (they predate the drawn
+periphery). That CI run ended with signoff/hl_array.toml at SIGNOFF PASS and signoff/hoard_latch.toml at
+SIGNOFF OPEN and took 4,871 s on 8 cores and 418 CPU-minutes, against the 45 minutes and 180 CPU-minutes
+that the project allows (doc/simulation_cost.rst). The budget is listed in signoff/pending.
 
 ## Use
 

@@ -1,0 +1,65 @@
+// Yosys splits the netlist's ports into bits, so the testbench reaches it through the RTL's ports.
+// The netlist's own module is renamed hl_ctrl_cells when it is read in.
+
+module hl_ctrl (
+  input  logic        CLK,
+  input  logic        CE,
+  input  logic        WE,
+  input  logic        SPEED,
+  input  logic [3:0]  A,
+  input  logic [15:0] D,
+  output logic [3:0]  A_Q,
+  output logic [15:0] D_Q,
+  output logic        PCH_B,
+  output logic        WLEN_W,
+  output logic        WLEN_R,
+  output logic        WDEN,
+  output logic        SE
+);
+
+  hl_ctrl_cells cells (
+    .\A[0] (A[0]),
+    .\A[1] (A[1]),
+    .\A[2] (A[2]),
+    .\A[3] (A[3]),
+    .CE(CE), .CLK(CLK), .WE(WE), .SPEED(SPEED),
+    .\D[0] (D[0]),
+    .\D[1] (D[1]),
+    .\D[2] (D[2]),
+    .\D[3] (D[3]),
+    .\D[4] (D[4]),
+    .\D[5] (D[5]),
+    .\D[6] (D[6]),
+    .\D[7] (D[7]),
+    .\D[8] (D[8]),
+    .\D[9] (D[9]),
+    .\D[10] (D[10]),
+    .\D[11] (D[11]),
+    .\D[12] (D[12]),
+    .\D[13] (D[13]),
+    .\D[14] (D[14]),
+    .\D[15] (D[15]),
+    .\A_Q[0] (A_Q[0]),
+    .\A_Q[1] (A_Q[1]),
+    .\A_Q[2] (A_Q[2]),
+    .\A_Q[3] (A_Q[3]),
+    .\D_Q[0] (D_Q[0]),
+    .\D_Q[1] (D_Q[1]),
+    .\D_Q[2] (D_Q[2]),
+    .\D_Q[3] (D_Q[3]),
+    .\D_Q[4] (D_Q[4]),
+    .\D_Q[5] (D_Q[5]),
+    .\D_Q[6] (D_Q[6]),
+    .\D_Q[7] (D_Q[7]),
+    .\D_Q[8] (D_Q[8]),
+    .\D_Q[9] (D_Q[9]),
+    .\D_Q[10] (D_Q[10]),
+    .\D_Q[11] (D_Q[11]),
+    .\D_Q[12] (D_Q[12]),
+    .\D_Q[13] (D_Q[13]),
+    .\D_Q[14] (D_Q[14]),
+    .\D_Q[15] (D_Q[15]),
+    .PCH_B(PCH_B), .WLEN_W(WLEN_W), .WLEN_R(WLEN_R), .WDEN(WDEN), .SE(SE)
+  );
+
+endmodule

@@ -1,12 +1,32 @@
 hoard-latch datasheet
 =====================
 
-hoard-latch stores 16 words of 16 bits in differential 8T cells on SKY130. A read pulls the selected row's
-ground RWLB low for a short pulse, so each column's read buffer discharges one bitline of a precharged pair
-while the storage nodes stay isolated from the bitlines. The split is held on the floating bitlines, a
-cross-coupled sense amplifier resolves it after RWLB is back high, and an output latch holds Q until the next
-read. A write drives both bitlines of every column from the data word and pulses the selected word line. All
-timing comes from a replica chain of kit inverters with one section for each mode.
+hoard-latch is a 16-word by 16-bit synchronous SRAM macro for SKY130 (sky130_fd_pr devices, one supply from
+1.2 to 1.98 V, 0 to 70 C), built for the scratchpad of a low-power inference accelerator. Each bit is a
+differential 8T cell whose two read buffers discharge a precharged bitline pair into a ground of their own row
+(RWLB), so a read never connects the storage nodes to a bitline and the hold leakage is set by the devices'
+channel length. A read pulls the selected row's RWLB low for a short pulse, the split is held on the floating
+bitlines, a cross-coupled sense amplifier resolves it after RWLB is back high, and an output latch holds Q until
+the next read. A write drives both bitlines of every column from the data word and pulses the selected word
+line. All timing comes from a replica chain of kit inverters with one section for each mode, chosen by SPEED.
+
+.. code-block:: text
+
+            CLK CE WE SPEED A[3:0] D[15:0]
+                   |
+          +--------v---------+      A_Q      +---------------+  WL0..15   +----------------------+
+          | hl_ctrl          |-------------->| hl_decoder    |----------->| hl_array             |
+          | capture latches, | WLEN_W WLEN_R | NAND2/NOR2,   |  RWLB0..15 | 16 x 16 hl_bitcell   |
+          | replica chains   |-------------->| WL and RWLB   |----------->| (8T, buffers to RWLB)|
+          | (fast, low-power)| WDEN          | drivers       |            +----------+-----------+
+          +---+----+----+----+               +---------------+                       | BL, BLB
+              |    |    |  PCH_B, WDEN, SE, D_Q                          +-----------v-----------+
+              +----+----+--------------------------------------------->| 16 column slices:     |
+                                                                       | precharge, write      |
+                                                                       | driver, sense amp,    |
+                                                                       | output latch          |
+                                                                       +-----------+-----------+
+                                                                                   | Q[15:0]
 
 Pins
 ----
@@ -67,61 +87,97 @@ Operating conditions
      - 25 ns
      - 25 ns
 
-The temperature range is 0 to 70 C. The controller runs exactly one access for each CLK high phase, and its
-capture latches open again when CLK falls, so CLK must stay high until the access has ended. The access ends
-(SE and PCH_B back low) within 90 % of the minimum high time at every corner on the extracted array, which the
-project rows access_end_fast and access_end_lp hold. The testbenches clock fast mode at 10 ns with 5 ns high and
-low-power mode at 50 ns with 25 ns high, with every input changed 10 % of a cycle after CLK falls and held until
-10 % of a cycle after the next falling edge. The fast-mode high time is published 0.5 ns longer than the benches
-run it, to leave room for the wiring of the drawn decoder and write driver, which the macro benches still
-simulate from their schematics. Setup and hold times shorter than that were not characterised.
+The temperature range is 0 to 70 C.
 
-SPEED may change only in a cycle with CE low, fast mode may be selected only while VDD is at least 1.62 V, and
-the supply may move only while the macro is idle. Q is undefined after power-up until the first read. One rising
-CLK edge with CE low resets the controller.
+Timing diagrams
+---------------
 
-Timing and power
-----------------
+The controller captures A, CE, WE and SPEED in latches that are transparent while CLK is low, and D in latches
+that are open while CLK is low unless a read is set up. The rising edge starts exactly one access, which the
+replica chain times and ends before CLK falls.
 
-The figures are listed with their limits, worst corner and source in the results table of the README. The
-published figures beside the specification's rows come from the same CI run (commit af6e8cf), with the array,
-precharge, sense amplifier and output latch extracted from their layouts and the decoder and write driver on
-their schematics:
+.. code-block:: text
+
+   read
+
+                            |<-- t_su --->|<------ t_high ------->|t_h
+   CLK                ~~~\________________/~~~~~~~~~~~~~~~~~~~~~~~\_______________
+   A, CE=1, WE=0      XXXXXX|================ stable =================|XXXXXXXXXXX
+   PCH_B (inner)      _____________________/~~~~~~~~~~~~~~~\______________________
+   RWLB of the row    ~~~~~~~~~~~~~~~~~~~~~~~~\____/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+   SE (inner)         _______________________________/~~~~~\______________________
+   Q                  === previous read =================X== new word ============
+                                          |<-- t_acc --->|
+
+   write
+
+   CLK                ~~~\________________/~~~~~~~~~~~~~~~~~~~~~~~\_______________
+   A, D, CE=1, WE=1   XXXXXX|================ stable =================|XXXXXXXXXXX
+   WDEN (inner)       _____________________/~~~~~~~~~~~~~~~~\_____________________
+   WL of the row      ______________________/~~~~~~~~~~~~\________________________
+   Q                  ============================================================
+                                          |<-- t_wr ---->|
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Condition
-     - Value
-   * - standby current a bit, whole macro, CLK low
-     - 1.4 V, ff_hot
-     - 121 pA
-   * - read energy, low-power mode
-     - 1.2 V, tt
-     - 3.56 pJ
-   * - read energy, fast mode
-     - 1.8 V, tt
-     - 7.95 pJ
-   * - write energy and peak supply current, low-power mode
-     - 1.2 V, tt
-     - 15.9 pJ, 8.15 mA
-   * - write energy and peak supply current, low-power mode
-     - 1.2 V, sf_cold
-     - 25.6 pJ, 6.99 mA
-   * - write energy and peak supply current, fast mode
-     - 1.8 V, tt
-     - 33.0 pJ, 29.1 mA
-   * - write energy and peak supply current, fast mode
-     - 1.98 V, ff_hot
-     - 37.3 pJ, 36.1 mA
+   * - Parameter
+     - Symbol
+     - Fast mode (1.62 to 1.98 V)
+     - Low-power mode (1.2 to 1.4 V)
+   * - Shortest cycle
+     - t_cyc
+     - 10.5 ns
+     - 50 ns
+   * - CLK high time, at least
+     - t_high
+     - 5.5 ns
+     - 25 ns
+   * - CLK low time, at least
+     - t_low
+     - 5 ns
+     - 25 ns
+   * - Input setup before CLK rises, at least
+     - t_su
+     - 4 ns
+     - 20 ns
+   * - Input hold after CLK falls, at least
+     - t_h
+     - 1 ns
+     - 5 ns
+   * - Access time, CLK rise to Q, at most
+     - t_acc
+     - 5 ns
+     - 30 ns
+   * - Write time, CLK rise to the cell flipped, at most
+     - t_wr
+     - 10 ns
+     - 10 ns
+
+The setup and hold times are those at which every bench drives the inputs (changed 10 % of a cycle after CLK
+falls), and shorter ones were not characterised on the transistors. The controller's input latches are also
+timed by static timing analysis in the stock flow (doc/flow.rst). The access time and write time are the
+specification's limits, and the characteristics below give the figures at each corner.
+
+Characteristics
+---------------
+
+.. include:: characteristics.rst
+
+.. image:: access_supply.png
+
+.. image:: offset_split.png
 
 The energies are the macro's own supply charge over one whole cycle, from the access's input change to the
 next one. Write energy is high because every unselected cell connects its row ground to one bitline through
 its conducting buffer, and while the bitlines are driven the row grounds are held only by keepers, so current
-flows from each driven-high bitline through two buffers into a driven-low one. The drive now ends two chain
-stages after the word line, which cut the low-power write energy at tt from 29.8 to 16.1 pJ (15.9 pJ now), but in fast mode most
-of the write energy is still this bridge.
+flows from each driven-high bitline through two buffers into a driven-low one. The drive ends two chain stages
+after the word line, which keeps this bridge short, but in fast mode most of the write energy is still spent
+there.
+
+The model of access time, sense margin and leakage spread (doc/model.rst) takes its parameters from block
+simulations at each corner and is compared with the macro's read there. Its figures are given in doc/model.rst,
+with the run that made them.
 
 Read waveforms
 --------------
@@ -193,6 +249,44 @@ driver at the column pitch, and the decoder stands to the left of the rows:
 
 The wires between the blocks (PCH_B, SE, WDEN and the write data along the column slices) are not drawn and
 stay estimated from these dimensions, with the controller below the decoder beside the first column slice.
+
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Where
+     - Notes
+   * - SPICE, one subcircuit a block
+     - spice/, with spice/hoard_latch.sp the macro
+     - the controller's netlist build/hl_ctrl.sp is typed out by `make build` from rtl/hl_ctrl.sv
+   * - Extracted netlists
+     - build/signoff/hoard_latch/netlists/ after `signoff run signoff/hoard_latch.toml`
+     - capacitance only, extracted by Magic from the drawn blocks
+   * - Verilog model
+     - tb/hoard_latch.sv
+     - behavioural view around the controller's RTL, with no timing of the array (doc/logic.rst)
+   * - Layout
+     - build/gds/ after `make build`, one GDS a block
+     - the blocks are drawn and checked one by one; the macro's top level and the wires between the blocks are not
+       drawn
+
+The Verilog model returns X where the transistors would give no defined result: a read with no row or with two
+rows selected, a read during a write, a word line on bitlines that are not driven, and Q until the first read.
+It has no timing of the array, so a read pulse too short for the transistors still reads correctly in it.
+
+Operation rules
+---------------
+
+SPEED may change only in a cycle with CE low, fast mode may be selected only while VDD is at least 1.62 V, and
+the supply may move only while the macro is idle. Q is undefined after power-up until the first read. One rising
+CLK edge with CE low resets the controller. The access ends (SE and PCH_B back low) within 90 % of the minimum
+CLK high time at every corner on the extracted array, which the project rows access_end_fast and access_end_lp
+hold. The testbenches clock fast mode at 10 ns with 5 ns high and low-power mode at 50 ns with 25 ns high. The
+fast-mode high time is published 0.5 ns longer than the benches run it, to leave room for the wiring of the
+drawn decoder and write driver, which the macro benches still simulate from their schematics.
 
 Blocks
 ------

@@ -3,7 +3,7 @@ CONFIG := signoff/hoard_latch.toml
 ARRAY_CONFIG := signoff/hl_array.toml
 export TMPDIR ?= /tmp
 
-.PHONY: build sim check test signoff crossings clean
+.PHONY: build sim check test signoff crossings flow clean
 
 # every block drawn in layout/ by a script of its name; devices.py holds the shared device drawings
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/hl_*.py))
@@ -48,6 +48,10 @@ crossings: build
 		--corner ss_cold,sf_cold,ff_hot,fs_hot,ff_hot_cap_high,ss_cold_cap_low --at vdd=1.62
 	-signoff sim $(CROSSINGS) read_fast $(CROSSING_BENCHES) --samples 0 -j 2 --out build/crossings/high_supply_1v98 \
 		--corner ss_hot,ff_cold --at vdd=1.98
+
+# the controller through the stock OpenROAD flow in both modes, on two cores
+flow:
+	bash flow/run.sh
 
 test:
 	$(PYTHON) -m pytest -q tests

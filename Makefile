@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 # every block drawn in layout/ by a script of its name; devices.py holds the shared device drawings
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/hl_*.py))
 
-build: build/hl_ctrl.sp build/spice/hl_array.sp build/benches/macro/read.sp build/benches/sa_offset.sp $(LAYOUTS)
+build: build/hl_ctrl.sp build/spice/hl_array.sp build/benches/macro/read.sp $(LAYOUTS)
 
 PDK_ROOT ?= /opt/pdk
 
@@ -28,11 +28,6 @@ build/spice/hl_array.sp: spice/gen_array.py spice/hl_bitcell.sp
 
 build/benches/macro/read.sp: benches/gen_benches.py
 	$(PYTHON) benches/gen_benches.py build/benches/macro
-
-# the offset bench's sense-enable network is the controller's own, cut from its netlist
-build/benches/sa_offset.sp: benches/gen_sense_network.py build/hl_ctrl.sp spice/hoard_latch.sp benches/sa_offset.sp
-	mkdir -p build/benches
-	$(PYTHON) benches/gen_sense_network.py build/hl_ctrl.sp spice/hoard_latch.sp benches/sa_offset.sp $@
 
 # the drawn blocks
 build/gds/%.gds: layout/%.py $(wildcard layout/devices.py)

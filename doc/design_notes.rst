@@ -227,17 +227,3 @@ ended at a drive of 0.75 on the reading cell, whose read gave only 11.7 mV of sp
 had not changed its decision. The reading cell has its own mismatch, and this one was weak. The search now
 reaches the full supply on the reading cell in both modes, and the sample gives -16.2 mV at a split of 17.0 mV.
 Two samples at ss_cold, 1.62 V moved by less than the 1 mV resolution with the wider search.
-
-Offset bench's read pulse eaten by its driver
----------------------------------------------
-
-The offset bench's sense-enable network is now cut from the controller's netlist by
-benches/gen_sense_network.py, where its chain taps and wire loads had been typed out by hand. The new
-netlist draws each device's mismatch in a new order, and at ss_cold, 1.2 V sample 17 then printed no offset:
-even at the full supply on the reading cell its read gave only 8.4 mV of split, against an amplifier offset
-beyond that. The waveform showed why. The buf_2 that drives RWLB in the bench took 0.9 ns to pull it down at
-ss_cold, 1.2 V and 0.3 ns to release it, so the bench's 1 ns low-power read pulse reached the cell as about
-0.35 ns. The low-power read pulse of the bench is now 2 ns, which the driver leaves at about 1.35 ns. The
-split at which the amplifier turns does not depend on how long the read took to make it, and with the longer
-pulse all 30 samples resolve at ss_cold and ff_hot, 1.2 V (signoff sim, offset sigma 11.7 and 13.1 mV, against
-9.6 and 10.7 mV in the CI run of commit af6e8cf with the earlier mismatch draws).

@@ -97,8 +97,22 @@ lets the falling bitline swing further at ss_cold. Two pulse widths were run on 
 stages the swing at SE was 678 mV at ss_cold (the project's limit is 600 mV) and the split 215 mV at ff_hot.
 With one stage, from the inverted tap, the swing fell to 422 mV at ss_cold but the split at ff_hot fell to
 47 mV, too close to six offset sigmas (about 45 mV). The two-stage pulse is kept, because the split is a locked
-goal and the swing costs only read energy. The row stays open in signoff/pending; a pulse ended by a replica
-bitline would track the read current instead of the gate delay.
+goal and the swing costs only read energy.
+
+A third attempt looked for a pulse between one and two stages by drawing the two pulse stages of the
+low-power section as inv_4 instead of inv_1 (scratch branch, not kept, with the array, precharge, sense
+amplifier and output latch extracted, ``signoff sim signoff/hoard_latch.toml read_lp --corner ss_cold,ff_hot
+--at vdd=1.2``). The swing at ss_cold stayed at 704 mV, and the split at ff_hot grew from 218 to 274 mV. The
+stronger stages load the chain's start gate four times as heavily, so the pulse did not get shorter where it
+had to. Between one and two inv_1 stages the swing at ss_cold and the split at ff_hot move together (422 and
+47 mV, 704 and 218 mV), and any gate-delay pulse that brings the swing under 600 mV at ss_cold leaves the split
+at ff_hot below about 170 mV, with the ratio of the two set by how differently the chain and the read buffers
+slow down at 1.2 V. A fourth attempt took the low-power pulse from the first stage through an inverting input
+of an or4bb_1, with two inv_1 gates on that stage as its only extra load (same bench and corners). It gave
+702.5 mV at ss_cold and 218 mV at ff_hot, the figures of the two-stage pulse, so the swing at ss_cold did not
+move between these three pulses while the split at ff_hot did. Meeting both needs a pulse ended by a replica
+bitline, which tracks the read current instead of the gate delay and is a change of architecture. The row
+stays unmet in signoff/pending with its best figure, 704 mV at ss_cold, 1.2 V.
 
 Initial conditions lost on the extracted array
 ----------------------------------------------
@@ -227,3 +241,23 @@ ended at a drive of 0.75 on the reading cell, whose read gave only 11.7 mV of sp
 had not changed its decision. The reading cell has its own mismatch, and this one was weak. The search now
 reaches the full supply on the reading cell in both modes, and the sample gives -16.2 mV at a split of 17.0 mV.
 Two samples at ss_cold, 1.62 V moved by less than the 1 mV resolution with the wider search.
+
+Offset bench with the controller's own sense-enable network
+-----------------------------------------------------------
+
+benches/sa_offset.sp makes SE with a copy of the controller's sense-enable cells, typed out by hand from
+rtl/hl_ctrl.sv. A generator that cuts the network from build/hl_ctrl.sp instead, with the controller's own wire
+estimates (scaled by the corner's capacitance setting, which the hand copy is not) and the real gates on go in
+place of a lumped 23.7 fF, was tried and not kept. With it, 6 of 30 samples at ff_hot, 1.62 V left the amplifier
+undecided at the end of the fast-mode SE window for splits up to 10 mV around their offsets, beyond the
+bench's 5 mV dead band, so no offset was printed for them (``signoff sim signoff/hoard_latch.toml sa_offset
+--corner ss_cold,ff_hot --at vdd=1.62,1.98 --samples 30``). At ff_hot the chain's wires are smaller than in the
+hand copy, so the window is shorter, and it is the macro's window. The new mismatch draws also left one sample
+at ss_cold, 1.2 V short of its offset at the full supply on the reading cell, because the bench's RWLB driver
+delays the start of the low-power read pulse by 0.9 ns at that corner and leaves only about 0.35 ns of it.
+
+Real reads are not at risk, because their splits are 218 mV or more at every corner and the amplifier
+resolves them within the window. The offset figures, though, come from a window longer than the macro's at
+ff_hot. The fix is a longer fast-mode SE window (FAST_SENSE_WIDTH), which moves the end of every fast access
+and must be run through the whole sign-off, and a low-power read pulse in the bench that its driver does not
+eat. Until then the hand copy stays, and the project row offset_network in signoff/pending says so.

@@ -82,6 +82,7 @@ that the project allows (doc/simulation_cost.rst). The budget is listed in signo
 | `make sim` | the macro writes two rows and reads them and their neighbours back at tt, in low-power mode at 1.2 V and in fast mode at 1.8 V |
 | `make check` | the project's tests (pytest), then `signoff run` on the drawn blocks (signoff/hl_array.toml) and on the macro (signoff/hoard_latch.toml), then prints signoff/pending |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.rst) |
+| `make flow` | the controller through the stock OpenROAD flow in both modes (doc/flow.rst) |
 
 `make build` types out the controller's netlist (Yosys, then rtl/to_spice.py), the array (spice/gen_array.py),
 the macro testbenches (benches/gen_benches.py) and the layout of every drawn block (layout/, with gdstk) into
@@ -101,6 +102,8 @@ has items that are not met or not built yet, and each of them is listed with its
 | rtl/ | the controller, its Yosys script and the netlist writer |
 | benches/ | ngspice testbenches; benches/macro/ is typed out by benches/gen_benches.py |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, layout, crossings, design review table, design notes and simulation cost |
-| tb/ | the controller's reset test in Icarus |
+| doc/ | datasheet, model, logic bench, flow, layout, crossings, design review table, design notes and simulation cost; doc/results.py writes the datasheet's tables and plots from a sign-off run |
+| tb/ | the behavioural Verilog model of the macro around the controller's RTL (tb/hoard_latch.sv), its self-checking testbench and the reset test, in Icarus |
+| flow/ | the controller through the stock OpenROAD flow on sky130_fd_sc_hd, both modes, slow and fast corners |
+| model/ | the Python model of access time, sense margin and leakage spread, its command bench and long records |
 | tests/ | tests of the project's own scripts, with cases/ and faults/ |

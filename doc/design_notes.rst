@@ -258,6 +258,9 @@ delays the start of the low-power read pulse by 0.9 ns at that corner and leaves
 
 Real reads are not at risk, because their splits are 218 mV or more at every corner and the amplifier
 resolves them within the window. The offset figures, though, come from a window longer than the macro's at
-ff_hot. The fix is a longer fast-mode SE window (FAST_SENSE_WIDTH), which moves the end of every fast access
-and must be run through the whole sign-off, and a low-power read pulse in the bench that its driver does not
-eat. Until then the hand copy stays, and the project row offset_network in signoff/pending says so.
+ff_hot. A fast-mode window two chain stages longer (FAST_SENSE_WIDTH of 10) was tried with the generated
+network and a 2 ns low-power read pulse in the bench. All 30 samples at ff_hot, 1.62 V then decided (offset
+sigma 14.5 mV against a 237 mV split), but the fast access ended 5.20 ns after CLK at ss_cold, 1.62 V, past the
+4.95 ns of access_end_fast, so it was not kept either. The hand copy stays, and the project row offset_network
+in signoff/pending says so. A fix needs the amplifier to regenerate faster from a small split, or a window
+that ends later without moving the end of the access.

@@ -3,7 +3,7 @@ CONFIG := signoff/hoard_latch.toml
 ARRAY_CONFIG := signoff/hl_array.toml
 export TMPDIR ?= /tmp
 
-.PHONY: build sim check test signoff crossings clean
+.PHONY: build sim check test signoff crossings model-records clean
 
 # every block drawn in layout/ by a script of its name; devices.py holds the shared device drawings
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/hl_*.py))
@@ -48,6 +48,13 @@ crossings: build
 		--corner ss_cold,sf_cold,ff_hot,fs_hot,ff_hot_cap_high,ss_cold_cap_low --at vdd=1.62
 	-signoff sim $(CROSSINGS) read_fast $(CROSSING_BENCHES) --samples 0 -j 2 --out build/crossings/high_supply_1v98 \
 		--corner ss_hot,ff_cold --at vdd=1.98
+
+# the model's long records at typical: one bench run for the block decks, then access time and sense margin
+# over supply and temperature and leakage over many arrays drawn from the fit (doc/model.rst)
+MODEL_RUN := build/signoff/hoard_latch.sim.model/spec/model/tt_vdd_1.2
+model-records: build
+	signoff sim $(CONFIG) model --corner tt --at vdd=1.2
+	$(PYTHON) model/records.py $(MODEL_RUN) build/model_records
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -117,11 +117,11 @@ def macro_read_deck(root, header, netlist, vdd):
         measures.meas(f"tq{column}", f"when v(q{column})=$&half cross=LAST from=$&tclk to=$&sample")
         measures.meas(f"bl{column}", f"find v(xdut.bl{column}) at=$&tse")
         measures.meas(f"blb{column}", f"find v(xdut.blb{column}) at=$&tse")
-        measures.meas(f"q{column}", f"find v(q{column}) at=$&sample")
+        measures.meas(f"final{column}", f"find v(q{column}) at=$&sample")
         measures.lines += [f"if tq{column} - tclk gt access", f"let access = tq{column} - tclk", "end",
                            f"if {'bl' if one else 'blb'}{column} - {'blb' if one else 'bl'}{column} lt split",
                            f"let split = {'bl' if one else 'blb'}{column} - {'blb' if one else 'bl'}{column}", "end",
-                           f"let missing = missing + (q{column} {'lt' if one else 'gt'} half)"]
+                           f"let missing = missing + (final{column} {'lt' if one else 'gt'} half)"]
     measures.let("access_ns", "access*1e9")
     measures.let("split_mv", "split*1e3")
     measures.echo(["access_ns", "split_mv"])
@@ -170,7 +170,8 @@ def model_figures(vdd, path, offsets, leakage):
 
     # bitline split
     capacitance = path["charge"] / path["swing"]
-    split = hl_model.bitline_split(path["iread"], path["pulse"], capacitance)
+    equation = hl_model.bitline_split(path["iread"], path["pulse"], capacitance)
+    split = hl_model.sense_split(equation, path[f"split{decks.FULL_ZERO}"])
     low_supply_reads = leakage[LEAKAGE_SUPPLIES[0]][1]
     read_mean, read_sigma = hl_model.mean_sigma(low_supply_reads if vdd < 1.3 else leakage[LEAKAGE_SUPPLIES[1]][1])
     split_spread = hl_model.split_sigma(split, read_sigma / read_mean)
@@ -190,8 +191,8 @@ def model_figures(vdd, path, offsets, leakage):
         "enable_ns": path["enable"] * 1e9, "decode_ns": path["decode"] * 1e9, "pulse_ns": path["pulse"] * 1e9,
         "read_ua": path["iread"] * 1e6, "bitline_ff": capacitance * 1e15,
         "resolve_tau_ps": resolve[1] * 1e12,
-        "split_mv": split * 1e3, "split_sigma_mv": split_spread * 1e3,
-        "split_path_mv": path[f"split{decks.FULL_ZERO}"] * 1e3,
+        "split_mv": split * 1e3, "split_sigma_mv": split_spread * 1e3, "split_equation_mv": equation * 1e3,
+        "split_column_mv": path[f"split{decks.FULL_ZERO}"] * 1e3,
         "offset_mean_mv": offset_mean * 1e3, "offset_sigma_mv": offset_sigma * 1e3,
         "sense_margin_sigma": margin, "sense_fail_ppm": share * 1e6, "sense_fail_log10": log_share,
     })

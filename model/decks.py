@@ -144,8 +144,10 @@ def path_deck(header, netlist, root, vdd, lines):
     for r in range(ROWS):
         out += [f"cwl{r} wl{r} 0 {lines['word_line']:.6g}", f"crwlb{r} rwlb{r} 0 {lines['row_ground']:.6g}"]
     out += ["", "* column slices and Q loads",
-            "* Columns that are not measured keep only the precharge and sense amplifier, the loads of",
-            "* PCH_B and SE, and their amplifier's outputs carry the output latch's inputs as capacitance.",
+            "* Columns that are not measured keep the precharge, write driver and sense amplifier, and their",
+            "* amplifier's outputs carry the output latch's inputs as capacitance. Without the write drivers",
+            "* their bitlines fell faster, the row ground went lower and column 0's split rose from 416 to",
+            "* 524 mV (tt, 1.2 V), so the drivers' capacitance stays.",
             ".param latch_input = 2f"]
     for c in range(WIDTH):
         out += [f"cbl{c} bl{c} 0 {lines['bitline']:.6g}", f"cblb{c} blb{c} 0 {lines['bitline']:.6g}"]
@@ -154,6 +156,7 @@ def path_deck(header, netlist, root, vdd, lines):
                     f"xload{c} q{c} 0 0 vio vio qload{c} sky130_fd_sc_hd__buf_2", f"cq{c} q{c} 0 10f"]
         else:
             out += [f"xprecharge{c} bl{c} blb{c} pch_b vdd hl_precharge",
+                    f"xwrite{c} dq{c} wden bl{c} blb{c} vdd 0 hl_write_driver",
                     f"xsense{c} bl{c} blb{c} se sao{c} saob{c} vdd 0 hl_sense_amp",
                     f"csao{c} sao{c} 0 {{latch_input}}", f"csaob{c} saob{c} 0 {{latch_input}}"]
     out += ["", "* cells of the read row; column 0's cell meets its bitline through an ammeter"]

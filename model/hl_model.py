@@ -23,6 +23,12 @@ def bitline_split(read_current, pulse, bitline_capacitance):
     return read_current * pulse / bitline_capacitance
 
 
+def sense_split(equation, transistors):
+    """Split that the sense margin and the decision time use: the smaller of the equation's and the
+    column run's, because the equation takes the read current at mid-pulse as constant."""
+    return min(equation, transistors)
+
+
 def fit_resolve(splits, times):
     """Least-squares fit of a regenerative latch's decision time, t = offset - tau*ln(split).
 

@@ -19,6 +19,10 @@ def test_split_from_current_pulse_and_capacitance():
     assert hl_model.bitline_split(25e-6, 1.3e-9, 65e-15) == pytest.approx(0.5)
 
 
+def test_sense_split_takes_the_smaller_in_either_order():
+    assert hl_model.sense_split(0.65, 0.41) == hl_model.sense_split(0.41, 0.65) == 0.41
+
+
 def test_resolve_fit_recovers_a_known_latch():
     splits = [0.006, 0.1, 0.4]
     times = [2.0e-9 - 80e-12 * math.log(split) for split in splits]

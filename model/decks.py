@@ -238,7 +238,7 @@ def mismatch_header(header_text, seed):
 
 # amplifiers searched side by side in one offset run
 AMPLIFIERS = 8
-OFFSET_STEPS = 10
+OFFSET_STEPS = 12
 
 
 # amplifiers whose reading cells share one row-ground driver

@@ -171,3 +171,22 @@ def test_bench_fails_without_its_environment(monkeypatch):
     for name in ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"]:
         monkeypatch.delenv(name, raising=False)
     assert bench.main() == 1
+
+
+# decks
+
+def test_macro_read_preloads_the_latches_opposite_to_the_word():
+    text = bench.macro_read_deck(ROOT, Path("header.spice"), Path("cells.spice"), 1.2)
+    # bit 0 of the word read is 0 and bit 2 is 1
+    assert ".ic v(xdut.xcolumn0.xlatch.qi)={vdd} v(xdut.xcolumn0.xlatch.qbi)=0" in text
+    assert ".ic v(xdut.xcolumn2.xlatch.qi)=0 v(xdut.xcolumn2.xlatch.qbi)={vdd}" in text
+    assert "vspeed speed_src 0 0" in text
+
+
+def test_path_deck_follows_the_mode_of_the_supply():
+    lines = {"bitline": 9e-15, "word_line": 3e-14, "row_ground": 2e-14}
+    slow = decks.path_deck("h", "n", ROOT, 1.2, lines)
+    fast = decks.path_deck("h", "n", ROOT, 1.62, lines)
+    assert "v(xctrl.slow_chain8)" in slow and "/8" in slow
+    assert "v(xctrl.fast_chain10)" in fast and "/10" in fast
+    assert ".param speed_level = 0" in slow and ".param speed_level = 1.62" in fast

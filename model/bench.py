@@ -110,6 +110,7 @@ def macro_read_deck(root, header, netlist, vdd):
     measures.let("from", "edge - 0.2*per")
     measures.meas("tclk", "when v(clk)=$&half rise=1 td=$&from")
     measures.meas("tse", "when v(xdut.se)=$&half rise=1 td=$&from")
+    # a Q that ends on the wrong level counts as a failed measurement, so no figure is printed
     measures.let("access", "0")
     measures.let("split", "1e3")
     for column in range(generator.WIDTH):

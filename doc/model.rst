@@ -1,0 +1,232 @@
+Model
+=====
+
+The model gives the read access time, the sense margin and the spread of the hold leakage from a few figures
+of block-level runs at one corner. It is written in model/hl_model.py as plain functions. The command bench
+model/bench.py makes the block runs through the corner's models and the netlists that signoff supplies
+(the array, precharge, sense amplifier and output latch extracted from their layouts), evaluates the model,
+and compares its access time with a read of the whole macro at the same corner. The model takes no figure
+from that macro read.
+
+Access time
+-----------
+
+SE is fired by the controller's replica chain, so the access is set by the chain and not by the bitlines.
+The read pulse on the selected row ground (RWLB) ends many stages before the sense-start tap, and the split is
+held on the floating bitlines until SE rises. The decoder and row driver therefore lie off the access path.
+Their delay shifts both edges of the row-ground pulse equally and sets only the split. The access time is
+
+    t_access = t_clock + N * t_stage + t_enable + t_resolve(split) + max(t_output,0, t_output,1)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Meaning
+     - Source
+   * - t_clock
+     - CLK at 50 % to the chain input: clock buffer, go gate and the section's entry gate
+     - path run
+   * - N
+     - inv_1 stages from the section's input to its sense-start tap (10 in fast mode, 8 in low-power mode)
+     - rtl/hl_ctrl.sv
+   * - t_stage
+     - mean inv_1 stage delay of the chain section in use, over both edges
+     - path run
+   * - t_enable
+     - sense-start tap to SE at 50 %: tap gate, SE driver and the SE line with its 16 amplifiers
+     - path run
+   * - t_resolve
+     - SE to the falling amplifier output at 50 %, fitted as t0 - tau ln(split) over three splits
+     - path run
+   * - t_output
+     - amplifier output to Q at 50 %, for a rising and a falling Q, the slower taken
+     - path run
+
+Bitline split and sense margin
+------------------------------
+
+The split held at SE is
+
+    split = I_read * T_pulse / C_BL
+
+where I_read is the read buffer's current at the middle of the pulse, T_pulse the row ground's width below half
+the supply, and C_BL the column's whole bitline capacitance (the charge that the reading cell draws up to SE
+over the bitline's swing). The equation takes the current as constant, but the row ground's edges take part of
+the half-supply width and the current falls as the bitline drops, so it reads 14 to 22 % above the column
+that the path run simulates (436 against 382 mV at tt, 1.62 V, and 869 against 714 mV at ss_cold, 1.2 V).
+The model therefore uses the smaller of the two for the margin and for t_resolve.
+
+The split's own spread follows the read current's relative spread, taken from 16 read buffers under mismatch
+(at 1.2 V for a low-power invocation and at 1.4 V for a fast one). The offset's mean and sigma come from
+eight amplifiers under mismatch, each searched by bisection (twelve steps) on the drive of its reading cells,
+with the split read where SE rises and the decision where the window ends. A column misreads a 1 when its
+offset exceeds the split and a 0 when it lies below minus the split, so the share of failing columns is the
+worse of
+
+    Phi(-(split - mu_offset) / sigma)   and   Phi(-(split + mu_offset) / sigma),
+    sigma = sqrt(sigma_split^2 + sigma_offset^2)
+
+with Phi the normal distribution. The bench prints the share in ppm, its base-10 logarithm and the margin in
+sigma. Eight samples leave the offset's mean with a standard error of about 2.5 mV and its sigma with one of
+about a quarter of itself, and the seed is the same at every corner, so the small positive mean that every
+run shows (4 to 5 mV) is that draw's. The sa_offset rows hold the offset on 30 samples.
+
+Hold leakage
+------------
+
+48 single cells under mismatch, each on a ground of its own, hold half ones and half zeros with their
+bitlines on a precharge device and their row ground and word line on real drivers, at 1.2 and 1.4 V on one
+mismatch draw. The current of each cell is averaged over the last 20 ns of a 40 ns transient. A lognormal
+fit to the cells gives the 99.9th-percentile cell and the median of the leakiest cell of a 256-bit and a
+2,048-bit array. The supply step that raises the mean tenfold is printed as leak_decade_mv.
+
+At tt and 25 C the cell's current is almost all junction leakage, which the kit gives no mismatch, and the fit
+has a log-sigma of 0.003. At ff_hot the subthreshold currents take over and the log-sigma is 0.05.
+
+The bench
+---------
+
+signoff runs model/bench.py once for each corner and supply of the rows that read it. It writes five decks
+into its run folder and runs them one after the other on one thread, and it exits non-zero when ngspice fails,
+prints an error, or leaves out any figure, when a read returns a wrong bit, or when an offset search ends with
+a bracket over 2 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Circuit
+   * - path.sp
+     - controller, decoder and 16 column slices (precharge, write driver, sense amplifier; columns 0, 1, 2 and
+       6 with their output latch and Q load) with the extracted array's line capacitance lumped to ground.
+       Column 0 holds all 16 cells of its bitline pair, the others the cell of row 15 only. Columns 1 and 6
+       read from cells on 80 % and 65 % of the supply for smaller splits. One short idle cycle and one read
+   * - offset.sp
+     - eight amplifiers with their output latches, precharge, bitline capacitance and reading cells, mismatch
+       on with seed 7
+   * - leakage.sp
+     - 48 cells in hold and 16 read buffers, mismatch on with seed 11, at 1.2 and 1.4 V
+   * - macro_read.sp
+     - the macro's read bench (benches/gen_benches.py) cut to a 10 ns idle cycle and the read of row 15, with
+       the output latches preloaded to the complement of the word read
+
+The kit's mismatch is switched on in a copy of the corner's header (MC_MM_SWITCH=1) with the bench's own
+seed. Every figure that the bench prints comes from the model (model.*), except macro_access_ns and
+macro_split_mv, which come from the macro read, and access_error_pct, which compares them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Corners and supplies
+   * - model_access (locked)
+     - access_error_pct
+     - at most 15 %
+     - every corner, 1.2 and 1.62 V
+   * - model_sense_fail
+     - sense_fail_ppm
+     - at most 1 ppm
+     - every corner, 1.2 and 1.62 V
+   * - model_leakage_tail
+     - leak_p999_pa_1v4
+     - at most 1000 pA
+     - ff_hot, from its 1.2 V invocation
+   * - model_access_time, model_split, model_split_sigma, model_offset_mean, model_offset_sigma
+     - published, stretch
+     -
+     - every corner, 1.2 and 1.62 V
+   * - model_leakage_mean, model_leakage_sigma, model_leakage_worst256, model_leakage_worst2048
+     - published, stretch
+     -
+     - every corner, from the 1.2 V invocations
+
+Comparison with the macro
+-------------------------
+
+Each row below is one run of ``signoff sim signoff/hoard_latch.toml model --corner CORNER --at vdd=VDD`` on
+this machine with the array, precharge, sense amplifier and output latch extracted and the decoder and write
+driver on their schematics. CPU time is that of the bench's ngspice runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Corner, supply
+     - Model access
+     - Macro access
+     - Error
+     - Split, model / macro
+     - Offset mean, sigma
+     - Sense fail
+     - Leakage p99.9 at 1.4 V
+     - CPU time
+   * - 71d7ef3
+     - tt, 1.2 V
+     - 9.605 ns
+     - 9.575 ns
+     - 0.31 %
+     - 416 / 407 mV
+     - 4.66, 6.76 mV
+     - 1.8e-63 ppm
+     - 12.95 pA
+     - 190 s
+   * - e8dae35
+     - tt, 1.62 V
+     - 3.501 ns
+     - 3.508 ns
+     - 0.18 %
+     - 382 / 362 mV
+     - 5.16, 7.32 mV
+     - 6.5e-102 ppm
+     - 12.95 pA
+     - 149 s
+   * - e8dae35
+     - ff_hot, 1.2 V
+     - 5.957 ns
+     - 6.014 ns
+     - 0.94 %
+     - 236 / 222 mV
+     - 5.05, 6.86 mV
+     - 2.9e-62 ppm
+     - 21.69 pA
+     - 160 s
+   * - 71d7ef3
+     - ss_cold, 1.2 V
+     - 16.833 ns
+     - 16.805 ns
+     - 0.17 %
+     - 714 / 700 mV
+     - 4.35, 6.81 mV
+     - 2.8e-55 ppm
+     - 12.69 pA
+     - 210 s
+
+The model's access lies within 1 % of the macro's because every term of the path is simulated with the
+macro's own cells and loads. The read bench's full four-cycle program at tt, 1.2 V (9.567 ns) and the bench's cut read
+(9.575 ns, commit d20c77c) agree within 0.1 %. Commits e8dae35 and 71d7ef3 differ only in the offset search
+(ten and twelve steps). sf_cold and fs_hot, and the supplies not listed, were not run outside CI.
+
+Long records
+------------
+
+``make model-records`` runs the bench once at tt, 1.2 V for its header and netlists, then model/records.py,
+which repeats the path, offset and leakage runs at each supply and temperature of the table at the typical
+process and writes build/model_records/sweep.txt. From the leakage fit at the hottest point it draws 2,000
+arrays of 256 and of 2,048 cells (seed 5) and writes the median and 99th percentile of the leakiest cell and
+of the mean a bit to build/model_records/leakage_populations.txt. It does not run the macro.
+
+Planted fault
+-------------
+
+The fault pullup_low_vt (tests/faults/pullup_low_vt.patch) draws the cell's pull-ups as pfet_01v8_lvt, with
+the LVTN implant in the layout script and the device in the schematic, a slip made when a faster flip is
+wanted. On a patched copy (commit e8dae35 plus the patch, array rebuilt), the bench at ff_hot, 1.2 V gave a
+99.9th-percentile cell of 649 nA at 1.4 V (mean 220 nA, log-sigma 0.37), so model_leakage_tail fails
+against its 1000 pA. The unpatched copy gave 21.7 pA at the same corner.
+
+The first choice of fault, the two access devices at L 0.15 um in the layout and the schematic, raised the
+99.9th-percentile cell only from 21.7 to 36.0 pA at ff_hot (mean 21.6 pA, log-sigma 0.17), far short of the
+limit, so it was not kept.

@@ -87,7 +87,7 @@ has a log-sigma of 0.003. At ff_hot the subthreshold currents take over and the 
 The bench
 ---------
 
-signoff runs model/bench.py once for each corner and supply of the rows that read it. It writes five decks
+signoff runs model/bench.py once for each corner and supply of the rows that read it. It writes four decks
 into its run folder and runs them one after the other on one thread, and it exits non-zero when ngspice fails,
 prints an error, or leaves out any figure, when a read returns a wrong bit, or when an offset search ends with
 a bracket over 2 mV.
@@ -173,6 +173,16 @@ driver on their schematics. CPU time is that of the bench's ngspice runs.
      - 1.8e-63 ppm
      - 12.95 pA
      - 190 s
+   * - 71d7ef3
+     - sf_cold, 1.2 V
+     - 15.124 ns
+     - 15.247 ns
+     - 0.81 %
+     - 626 / 612 mV
+     - 4.40, 6.64 mV
+     - 9.3e-81 ppm
+     - 12.86 pA
+     - 193 s
    * - e8dae35
      - tt, 1.62 V
      - 3.501 ns
@@ -194,6 +204,16 @@ driver on their schematics. CPU time is that of the bench's ngspice runs.
      - 21.69 pA
      - 160 s
    * - 71d7ef3
+     - fs_hot, 1.62 V
+     - 3.477 ns
+     - 3.496 ns
+     - 0.52 %
+     - 295 / 286 mV
+     - 5.14, 7.71 mV
+     - 1.8e-79 ppm
+     - 17.64 pA
+     - 143 s
+   * - 71d7ef3
      - ss_cold, 1.2 V
      - 16.833 ns
      - 16.805 ns
@@ -207,7 +227,7 @@ driver on their schematics. CPU time is that of the bench's ngspice runs.
 The model's access lies within 1 % of the macro's because every term of the path is simulated with the
 macro's own cells and loads. The read bench's full four-cycle program at tt, 1.2 V (9.567 ns) and the bench's cut read
 (9.575 ns, commit d20c77c) agree within 0.1 %. Commits e8dae35 and 71d7ef3 differ only in the offset search
-(ten and twelve steps). sf_cold and fs_hot, and the supplies not listed, were not run outside CI.
+(ten and twelve steps). The corners and supplies not listed were not run outside CI.
 
 Long records
 ------------

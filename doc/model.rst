@@ -214,6 +214,16 @@ driver on their schematics. CPU time is that of the bench's ngspice runs.
      - 17.64 pA
      - 143 s
    * - 71d7ef3
+     - ff_hot, 1.62 V
+     - 2.801 ns
+     - 2.816 ns
+     - 0.54 %
+     - 251 / 238 mV
+     - 5.42, 7.56 mV
+     - 7.3e-87 ppm
+     - 21.69 pA
+     - 141 s
+   * - 71d7ef3
      - ss_cold, 1.2 V
      - 16.833 ns
      - 16.805 ns

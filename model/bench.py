@@ -131,7 +131,7 @@ def macro_read_deck(root, header, netlist, vdd):
 
 def path_run(folder, header, netlist, root, vdd, lines):
     text = run_ngspice(folder, "path", decks.path_deck(header, netlist, root, vdd, lines))
-    names = ["clock", "stage", "enable", "decode", "pulse", "iread", "charge", "swing", "macro_like_access"]
+    names = ["clock", "stage", "enable", "decode", "pulse", "iread", "charge", "swing"]
     for column in [decks.FULL_ZERO, decks.FULL_ONE, *decks.PROBES]:
         names += [f"split{column}", f"sense{column}", f"output{column}"]
     return parse_figures(text, names)

@@ -219,8 +219,7 @@ def path_deck(header, netlist, root, vdd, lines):
     m.let("decode", "tground_low - twlen")
     m.let("pulse", "tground_high - tground_low")
     m.let("swing", "vdd - bitline_se")
-    m.let("macro_like_access", f"tq{FULL_ZERO} - tclk")
-    names = ["clock", "stage", "enable", "decode", "pulse", "iread", "charge", "swing", "macro_like_access"]
+    names = ["clock", "stage", "enable", "decode", "pulse", "iread", "charge", "swing"]
     for c in [FULL_ZERO, FULL_ONE, *PROBES]:
         names += [f"split{c}", f"sense{c}", f"output{c}"]
     m.echo(names)

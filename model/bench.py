@@ -70,7 +70,7 @@ def macro_read_deck(root, header, netlist, vdd):
     """The macro's read bench cut to a short idle cycle and the read of row 15.
 
     The output latches start from the complement of the word read, which the read bench sets with a
-    read of row 0, and the run ends at the read's sample time, so that the deck measures one access.
+    read of row 0, and the run ends just after CLK falls, so that the deck measures one access.
     """
     spec = importlib.util.spec_from_file_location("gen_benches", root / "benches" / "gen_benches.py")
     generator = importlib.util.module_from_spec(spec)
@@ -90,7 +90,8 @@ def macro_read_deck(root, header, netlist, vdd):
              "* the idle cycle only resets the controller, so it is one fast-mode cycle long",
              ".param reset_per = 10n",
              f".param edge = {{reset_per+{generator.EDGE_AT}*per}}",
-             f".param stop = {{reset_per+({generator.EDGE_AT}+{generator.SAMPLE_AT})*per}}",
+             "* Q is sampled just after CLK falls, where the access must have ended",
+             ".param stop = {edge+0.6*per}",
              ".param sample = {stop - 0.01*per}",
              ".csparam per = {per}", ".csparam edge = {edge}", ".csparam sample = {sample}", ".csparam vdd = {vdd}",
              ""]

@@ -183,6 +183,16 @@ driver on their schematics. CPU time is that of the bench's ngspice runs.
      - 9.3e-81 ppm
      - 12.86 pA
      - 193 s
+   * - 4f965c1
+     - fs_hot, 1.2 V
+     - 7.958 ns
+     - 8.019 ns
+     - 0.76 %
+     - 261 / 257 mV
+     - 4.57, 7.18 mV
+     - 7.5e-48 ppm
+     - 17.64 pA
+     - 217 s
    * - e8dae35
      - tt, 1.62 V
      - 3.501 ns
@@ -237,7 +247,9 @@ driver on their schematics. CPU time is that of the bench's ngspice runs.
 The model's access lies within 1 % of the macro's because every term of the path is simulated with the
 macro's own cells and loads. The read bench's full four-cycle program at tt, 1.2 V (9.567 ns) and the bench's cut read
 (9.575 ns, commit d20c77c) agree within 0.1 %. Commits e8dae35 and 71d7ef3 differ only in the offset search
-(ten and twelve steps). The corners and supplies not listed were not run outside CI.
+(ten and twelve steps). Up to commit aa785ea the cut read sampled Q 0.45 of a cycle after the read's edge,
+and the run at ss_cold, 1.62 V failed there, because the last Q crossed half the supply after that point
+(the bench exited non-zero). Commit 4f965c1 samples Q just after CLK falls, where the access must have ended. The corners and supplies not listed were not run outside CI.
 
 Long records
 ------------

@@ -5,13 +5,16 @@ leakage of many arrays drawn from the fitted distribution.
 Usage: python3 model/records.py RUN_FOLDER OUTPUT_FOLDER
 
 RUN_FOLDER holds header.spice and cells.spice of a model bench run (signoff sim ... model), whose
-corner sets the process; the supply and temperature of each point replace the header's own.
+corner sets the process; the supply and temperature of each point replace the header's own. ngspice
+starts with the .spiceinit of that run's configuration, three folders up, as it does under signoff.
 """
 
 import math
+import os
 import random
 import re
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -34,26 +37,31 @@ def point_header(text, vdd, temp):
     return text
 
 
-def sweep(run, out):
+def one_point(run, out, lines, vdd, temp):
     netlist = run / "cells.spice"
-    lines = decks.array_lines(decks.line_caps(netlist.read_text()))
-    rows = []
-    for vdd, temp in POINTS:
-        folder = out / f"vdd_{vdd:g}_temp_{temp}"
-        folder.mkdir(parents=True, exist_ok=True)
-        header_text = point_header((run / "header.spice").read_text(), vdd, temp)
-        header = folder / "header.spice"
-        header.write_text(header_text)
-        try:
-            path = bench.path_run(folder, header, netlist, Path.cwd().resolve(), vdd, lines)
-            offsets = bench.offset_run(folder, header_text, netlist, vdd, path["pulse"],
-                                       path["charge"] / path["swing"], path[f"sense{decks.FULL_ZERO}"])
-            leakage = bench.leakage_run(folder, header_text, netlist)
-            figures = bench.model_figures(vdd, path, offsets, leakage)
-            rows.append((vdd, temp, figures, "", leakage))
-        except (bench.BenchError, ValueError) as error:
-            rows.append((vdd, temp, None, str(error), None))
-        print(vdd, temp, rows[-1][2] and rows[-1][2]["access_ns"], rows[-1][3], flush=True)
+    folder = out / f"vdd_{vdd:g}_temp_{temp}"
+    folder.mkdir(parents=True, exist_ok=True)
+    header_text = point_header((run / "header.spice").read_text(), vdd, temp)
+    header = folder / "header.spice"
+    header.write_text(header_text)
+    try:
+        path = bench.path_run(folder, header, netlist, Path.cwd().resolve(), vdd, lines)
+        offsets = bench.offset_run(folder, header_text, netlist, vdd, path["pulse"],
+                                   path["charge"] / path["swing"], path[f"sense{decks.FULL_ZERO}"])
+        leakage = bench.leakage_run(folder, header_text, netlist)
+        return vdd, temp, bench.model_figures(vdd, path, offsets, leakage), "", leakage
+    except (bench.BenchError, ValueError) as error:
+        return vdd, temp, None, str(error), None
+
+
+def sweep(run, out):
+    lines = decks.array_lines(decks.line_caps((run / "cells.spice").read_text()))
+    # two points at a time, one ngspice run each
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(one_point, run, out, lines, vdd, temp) for vdd, temp in POINTS]
+        rows = [job.result() for job in jobs]
+    for vdd, temp, figures, failure, _ in rows:
+        print(vdd, temp, figures and figures["access_ns"], failure, flush=True)
     return rows
 
 
@@ -80,6 +88,13 @@ def main():
         return 2
     run, out = Path(sys.argv[1]).resolve(), Path(sys.argv[2]).resolve()
     out.mkdir(parents=True, exist_ok=True)
+
+    # ngspice reads the same start-up settings as under signoff, from the run's configuration folder
+    settings = run.parents[2] / "spice"
+    if not (settings / ".spiceinit").is_file():
+        print(f"records: no .spiceinit in {settings}", file=sys.stderr)
+        return 2
+    os.environ["SPICE_USERINIT_DIR"] = str(settings)
     rows = sweep(run, out)
 
     table = ["vdd temp access_ns split_mv split_sigma_mv offset_mean_mv offset_sigma_mv margin_sigma "

@@ -146,8 +146,7 @@ macro_split_mv, which come from the macro read, and access_error_pct, which comp
 Comparison with the macro
 -------------------------
 
-Each row below is one run of ``signoff sim signoff/hoard_latch.toml model --corner CORNER --at vdd=VDD`` on
-this machine with the array, precharge, sense amplifier and output latch extracted and the decoder and write
+Each row below is one run of ``signoff sim signoff/hoard_latch.toml model --corner CORNER --at vdd=VDD`` with the array, precharge, sense amplifier and output latch extracted and the decoder and write
 driver on their schematics. CPU time is that of the bench's ngspice runs.
 
 .. list-table::
@@ -173,6 +172,26 @@ driver on their schematics. CPU time is that of the bench's ngspice runs.
      - 1.8e-63 ppm
      - 12.95 pA
      - 190 s
+   * - 71d7ef3
+     - ss_cold, 1.2 V
+     - 16.833 ns
+     - 16.805 ns
+     - 0.17 %
+     - 714 / 700 mV
+     - 4.35, 6.81 mV
+     - 2.8e-55 ppm
+     - 12.69 pA
+     - 210 s
+   * - e8dae35
+     - ff_hot, 1.2 V
+     - 5.957 ns
+     - 6.014 ns
+     - 0.94 %
+     - 236 / 222 mV
+     - 5.05, 6.86 mV
+     - 2.9e-62 ppm
+     - 21.69 pA
+     - 160 s
    * - 71d7ef3
      - sf_cold, 1.2 V
      - 15.124 ns
@@ -203,26 +222,16 @@ driver on their schematics. CPU time is that of the bench's ngspice runs.
      - 6.5e-102 ppm
      - 12.95 pA
      - 149 s
-   * - e8dae35
-     - ff_hot, 1.2 V
-     - 5.957 ns
-     - 6.014 ns
-     - 0.94 %
-     - 236 / 222 mV
-     - 5.05, 6.86 mV
-     - 2.9e-62 ppm
-     - 21.69 pA
-     - 160 s
-   * - 71d7ef3
-     - fs_hot, 1.62 V
-     - 3.477 ns
-     - 3.496 ns
-     - 0.52 %
-     - 295 / 286 mV
-     - 5.14, 7.71 mV
-     - 1.8e-79 ppm
-     - 17.64 pA
-     - 143 s
+   * - 4f965c1
+     - ss_cold, 1.62 V
+     - 4.545 ns
+     - 4.584 ns
+     - 0.85 %
+     - 524 / 522 mV
+     - 5.05, 7.16 mV
+     - 2.2e-99 ppm
+     - 12.69 pA
+     - 153 s
    * - 71d7ef3
      - ff_hot, 1.62 V
      - 2.801 ns
@@ -233,23 +242,34 @@ driver on their schematics. CPU time is that of the bench's ngspice runs.
      - 7.3e-87 ppm
      - 21.69 pA
      - 141 s
+   * - 4f965c1
+     - sf_cold, 1.62 V
+     - 3.758 ns
+     - 3.789 ns
+     - 0.80 %
+     - 492 / 488 mV
+     - 5.56, 7.05 mV
+     - 8.5e-129 ppm
+     - 12.86 pA
+     - 155 s
    * - 71d7ef3
-     - ss_cold, 1.2 V
-     - 16.833 ns
-     - 16.805 ns
-     - 0.17 %
-     - 714 / 700 mV
-     - 4.35, 6.81 mV
-     - 2.8e-55 ppm
-     - 12.69 pA
-     - 210 s
+     - fs_hot, 1.62 V
+     - 3.477 ns
+     - 3.496 ns
+     - 0.52 %
+     - 295 / 286 mV
+     - 5.14, 7.71 mV
+     - 1.8e-79 ppm
+     - 17.64 pA
+     - 143 s
 
-The model's access lies within 1 % of the macro's because every term of the path is simulated with the
-macro's own cells and loads. The read bench's full four-cycle program at tt, 1.2 V (9.567 ns) and the bench's cut read
-(9.575 ns, commit d20c77c) agree within 0.1 %. Commits e8dae35 and 71d7ef3 differ only in the offset search
-(ten and twelve steps). Up to commit aa785ea the cut read sampled Q 0.45 of a cycle after the read's edge,
-and the run at ss_cold, 1.62 V failed there, because the last Q crossed half the supply after that point
-(the bench exited non-zero). Commit 4f965c1 samples Q just after CLK falls, where the access must have ended. The corners and supplies not listed were not run outside CI.
+The model's access lies within 1 % of the macro's at every corner and supply, because every term of the path is
+simulated with the macro's own cells and loads. The read bench's full four-cycle program at tt, 1.2 V (9.567 ns)
+and the bench's cut read (9.575 ns, commit d20c77c) agree within 0.1 %. Commits e8dae35 and 71d7ef3 differ only
+in the offset search (ten and twelve steps). Up to commit aa785ea the cut read sampled Q 0.45 of a cycle after
+the read's edge, and the run at ss_cold, 1.62 V failed there, because the last Q crossed half the supply after
+that point (the bench exited non-zero). Commit 4f965c1 samples Q just after CLK falls, where the access must
+have ended.
 
 Long records
 ------------

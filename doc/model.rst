@@ -70,7 +70,10 @@ worse of
 with Phi the normal distribution. The bench prints the share in ppm, its base-10 logarithm and the margin in
 sigma. Eight samples leave the offset's mean with a standard error of about 2.5 mV and its sigma with one of
 about a quarter of itself, and the seed is the same at every corner, so the small positive mean that every
-run shows (4 to 5 mV) is that draw's. The sa_offset rows hold the offset on 30 samples.
+run shows (4 to 6 mV) is that draw's. The sa_offset rows hold the offset on 30 samples of their own bench,
+which the datasheet gives as 10.67 mV sigma and 0.43 mV mean at ff_hot, 1.2 V, against 6.86 and 5.05 mV from the
+model's eight at the same corner. Even at 1.5 times its sigma the model's margin stays above 10 sigma at every
+corner, so model_sense_fail does not turn on that difference.
 
 Hold leakage
 ------------
@@ -280,15 +283,115 @@ process and writes build/model_records/sweep.txt. From the leakage fit at the ho
 arrays of 256 and of 2,048 cells (seed 5) and writes the median and 99th percentile of the leakiest cell and
 of the mean a bit to build/model_records/leakage_populations.txt. It does not run the macro.
 
+The records below were made at commit 5c7dfc1 by model/records.py, the second step of ``make model-records``,
+on a copy of the bench's run at tt, 1.2 V (commit d20c77c) as its base. Its nine points took 11.4 CPU-minutes,
+two at a time. They are typical process with mismatch from the bench's seeds, and every point passed. The
+leakage run always covers 1.2 and 1.4 V, so its column follows the temperature only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply, temperature
+     - Access
+     - Split, sigma
+     - Offset mean, sigma
+     - Margin
+     - Leakage at 1.4 V, mean and p99.9
+   * - 1.2 V, 25 C
+     - 9.605 ns
+     - 416, 22.4 mV
+     - 4.66, 6.76 mV
+     - 17.6 sigma
+     - 12.84, 12.95 pA
+   * - 1.4 V, 25 C
+     - 5.156 ns
+     - 410, 16.6 mV
+     - 5.01, 6.91 mV
+     - 22.5 sigma
+     - 12.84, 12.95 pA
+   * - 1.62 V, 25 C
+     - 3.501 ns
+     - 382, 15.4 mV
+     - 5.19, 7.28 mV
+     - 22.1 sigma
+     - 12.84, 12.95 pA
+   * - 1.8 V, 25 C
+     - 2.773 ns
+     - 418, 16.9 mV
+     - 4.94, 7.35 mV
+     - 22.4 sigma
+     - 12.84, 12.95 pA
+   * - 1.98 V, 25 C
+     - 2.333 ns
+     - 457, 18.5 mV
+     - 5.19, 8.78 mV
+     - 22.1 sigma
+     - 12.84, 12.95 pA
+   * - 1.2 V, 0 C
+     - 10.840 ns
+     - 502, 27.9 mV
+     - 4.47, 6.74 mV
+     - 17.4 sigma
+     - 12.68, 12.70 pA
+   * - 1.2 V, 70 C
+     - 7.953 ns
+     - 312, 16.0 mV
+     - 4.90, 6.79 mV
+     - 17.7 sigma
+     - 16.16, 17.60 pA
+   * - 1.62 V, 0 C
+     - 3.550 ns
+     - 413, 17.0 mV
+     - 5.17, 7.25 mV
+     - 22.1 sigma
+     - 12.68, 12.70 pA
+   * - 1.62 V, 70 C
+     - 3.423 ns
+     - 319, 12.5 mV
+     - 5.30, 7.42 mV
+     - 21.6 sigma
+     - 16.16, 17.60 pA
+
+Low-power mode runs at 1.2 and 1.4 V and fast mode from 1.62 V. The access falls with temperature at 1.2 V
+(10.84 ns at 0 C, 7.95 ns at 70 C), because at that small overdrive the chain's stages speed up with temperature,
+and it hardly moves at 1.62 V. The margin stays above 17 sigma everywhere, so no column in a million misreads at typical. The
+leakage at typical is junction leakage with a log-sigma of 0.03 at 70 C. From that fit, 2,000 arrays drawn for each
+size (seed 5) give these figures at 1.4 V, 70 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Array
+     - Leakiest cell, median
+     - Leakiest cell, 99th percentile
+     - Mean a bit, median
+     - Mean a bit, 99th percentile
+   * - 256 bits
+     - 17.45 pA
+     - 18.06 pA
+     - 16.16 pA
+     - 16.22 pA
+   * - 2,048 bits
+     - 17.75 pA
+     - 18.24 pA
+     - 16.16 pA
+     - 16.18 pA
+
+A first records run started ngspice without the start-up settings that signoff gives its runs (no
+ngbehavior=hsa). It gave an offset sigma of 11.6 mV at 1.2 V, and at 1.8 V the offset search of one amplifier
+ended with a 2.8 mV bracket, so that point failed. It was discarded, and model/records.py now starts ngspice with
+the .spiceinit of its base run's configuration. The fast and slow process corners were not swept.
+
 Planted fault
 -------------
 
 The fault pullup_low_vt (tests/faults/pullup_low_vt.patch) draws the cell's pull-ups as pfet_01v8_lvt, with
-the LVTN implant in the layout script and the device in the schematic, a slip made when a faster flip is
-wanted. On a patched copy (commit e8dae35 plus the patch, array rebuilt), the bench at ff_hot, 1.2 V gave a
+the LVTN implant in the layout script and the device in the schematic, a slip that the wish for a faster
+flip invites. On a patched copy (commit e8dae35 plus the patch, array rebuilt), the bench at ff_hot, 1.2 V gave a
 99.9th-percentile cell of 649 nA at 1.4 V (mean 220 nA, log-sigma 0.37), so model_leakage_tail fails
 against its 1000 pA. The unpatched copy gave 21.7 pA at the same corner.
 
 The first choice of fault, the two access devices at L 0.15 um in the layout and the schematic, raised the
 99.9th-percentile cell only from 21.7 to 36.0 pA at ff_hot (mean 21.6 pA, log-sigma 0.17), far short of the
 limit, so it was not kept.
+

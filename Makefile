@@ -3,7 +3,7 @@ CONFIG := signoff/hoard_latch.toml
 ARRAY_CONFIG := signoff/hl_array.toml
 export TMPDIR ?= /tmp
 
-.PHONY: build sim check test signoff crossings flow clean
+.PHONY: build sim check test signoff crossings flow model-records clean
 
 # every block drawn in layout/ by a script of its name; devices.py holds the shared device drawings
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/hl_*.py))
@@ -52,6 +52,13 @@ crossings: build
 # the controller through the stock OpenROAD flow in both modes, on two cores
 flow:
 	bash flow/run.sh
+
+# the model's long records at typical: one bench run for the block decks, then access time and sense margin
+# over supply and temperature and leakage over many arrays drawn from the fit (doc/model.rst)
+MODEL_RUN := build/signoff/hoard_latch.sim.model/spec/model/tt_vdd_1.2
+model-records: build
+	signoff sim $(CONFIG) model --corner tt --at vdd=1.2
+	$(PYTHON) model/records.py $(MODEL_RUN) build/model_records
 
 test:
 	$(PYTHON) -m pytest -q tests

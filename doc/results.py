@@ -53,6 +53,11 @@ def bench_runs(spec, bench):
             samples.setdefault(key, []).append(figures(run / "run.log"))
         else:
             runs[key] = figures(run / "run.log")
+    # command benches write command.log
+    for run in sorted(folder.iterdir()):
+        match = FOLDER.match(run.name)
+        if match and not match.group(3) and (run / "command.log").exists():
+            runs[(match.group(1), float(match.group(2)))] = figures(run / "command.log")
     return runs, samples
 
 
@@ -145,7 +150,54 @@ def characteristics(spec, label):
         ["hold leakage a bit, array", "ff_hot, 1.4 V", f"{pick(leakage, 'ff_hot', 1.4, 'per_bit_pa'):.1f} pA"],
     ]
     lines += table("Energy and leakage", ["Figure", "Corner and supply", "Value"], rows)
+
+    model, _ = bench_runs(spec, "model")
+    rows = []
+    for vdd in (1.2, 1.62):
+        for corner in CORNERS:
+            rows.append([f"{corner}, {vdd} V", f"{pick(model, corner, vdd, 'access_ns'):.2f}",
+                         f"{pick(model, corner, vdd, 'macro_access_ns'):.2f}",
+                         f"{pick(model, corner, vdd, 'access_error_pct'):.2f}",
+                         f"{pick(model, corner, vdd, 'split_mv'):.0f}",
+                         f"{pick(model, corner, vdd, 'split_sigma_mv'):.1f}",
+                         f"{pick(model, corner, vdd, 'offset_sigma_mv'):.1f}",
+                         f"{pick(model, corner, vdd, 'sense_fail_log10'):.0f}",
+                         f"{pick(model, corner, vdd, 'leak_p999_pa_1v4'):.1f}"])
+    lines += table("Model against the macro read",
+                   ["Corner and supply", "Model access (ns)", "Macro access (ns)", "Error (%)", "Model split (mV)",
+                    "Split sigma (mV)", "Offset sigma, 8 amplifiers (mV)", "log10 of misreading columns",
+                    "Cell leakage, 99.9th percentile, 1.4 V (pA)"], rows)
     return lines
+
+
+def plot_leakage(spec, label, path):
+    model, _ = bench_runs(spec, "model")
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for corner in CORNERS:
+        mean = pick(model, corner, 1.2, "leak_mean_pa_1v4")
+        spread = pick(model, corner, 1.2, "leak_ln_sigma_1v4")
+        # lognormal with this mean and log sigma, as the model fits it
+        mu = math.log(mean) - spread ** 2 / 2
+        currents = [math.exp(mu + spread * step / 10) for step in range(-80, 81)]
+        exceed = [0.5 * math.erfc((math.log(current) - mu) / (spread * math.sqrt(2))) for current in currents]
+        line, = axes.plot(currents, exceed, label=corner)
+        for bits, marker in ((256, "o"), (2048, "s")):
+            axes.plot([pick(model, corner, 1.2, f"leak_worst{bits}_pa_1v4")], [1 / bits], marker=marker,
+                      color=line.get_color())
+    axes.axvline(1000, color="black", linestyle="--", linewidth=0.8)
+    axes.text(700, 3e-6, "limit 1000 pA", rotation=90, fontsize=8)
+    axes.set_xscale("log")
+    axes.set_yscale("log")
+    axes.set_xlim(5, 2000)
+    axes.set_ylim(1e-6, 1.2)
+    axes.set_xlabel("cell hold leakage at 1.4 V (pA)")
+    axes.set_ylabel("share of cells above")
+    axes.set_title(f"Model leakage distribution; worst cell of 256 (circles) and 2,048 bits (squares)\n{label}",
+                   fontsize=9)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
 
 
 def plot_access(spec, label, path):
@@ -208,6 +260,7 @@ def main(argv):
     (ROOT / "doc/characteristics.rst").write_text("\n".join(lines))
     plot_access(spec, label, ROOT / "doc/access_supply.png")
     plot_offsets(spec, label, ROOT / "doc/offset_split.png")
+    plot_leakage(spec, label, ROOT / "doc/leakage_model.png")
 
 
 if __name__ == "__main__":

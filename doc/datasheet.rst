@@ -176,8 +176,15 @@ after the word line, which keeps this bridge short, but in fast mode most of the
 there.
 
 The model of access time, sense margin and leakage spread (doc/model.rst) takes its parameters from block
-simulations at each corner and is compared with the macro's read there. Its figures are given in doc/model.rst,
-with the run that made them.
+simulations at each corner and supply, in the model bench, and is compared with the macro's read on the
+extracted array in the same bench. Its table above gives the model's access time beside the macro's, the
+model's split and its spread from the read buffers' mismatch, the offset sigma of the model's own eight-amplifier
+mismatch run (smaller than the 30-sample figures of the offset bench, which the split goals use), the share of
+columns that misread as a power of ten, and the leakage of the 99.9th-percentile cell at 1.4 V. The plot below
+is the model's lognormal fit to a mismatch run of single cells at 1.4 V, with the leakiest cell that a 256-bit
+and a 2,048-bit array see.
+
+.. image:: leakage_model.png
 
 Read waveforms
 --------------

@@ -1,7 +1,7 @@
 Controller logic bench
 ======================
 
-The controller (rtl/hl_ctrl.sv) is verified in Icarus inside a behavioural model of the macro, hoard_latch in
+The controller (rtl/hl_ctrl.sv) is simulated in Icarus inside a behavioural model of the macro, hoard_latch in
 tb/hoard_latch.sv. The model instantiates the real controller and replaces the array and its periphery by logic
 that follows the connections of the macro netlist. The same model is the macro's Verilog view for users.
 

@@ -62,6 +62,13 @@ Four changes were tried to bring the whole CI run within 180 CPU-minutes:
   at ff_hot, 1.98 V only 2.5 % faster, and a maximum step of a twentieth of the cycle made read_fast 8 % faster
   but moved its split by 18 mV.
 
+The model bench runs once at each corner at 1.2 and 1.62 V, ten times in all. Each run simulates the
+controller's path, the decoder, a column, the amplifier at three splits, eight amplifiers under mismatch and
+48 cells under mismatch at two supplies, then the macro's read cut to one idle cycle and the read, and took
+2.5 to 3.8 CPU-minutes on the branch that built it. Its planted fault reruns the leakage-tail row, one more run
+at ff_hot. The logic bench takes about 14 CPU-seconds in Icarus, and the flow bench about 3 CPU-minutes for
+both modes.
+
 The CPU time of the CI run is printed at its end and recorded in the README.
 
 Solver settings against a tight run

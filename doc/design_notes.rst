@@ -264,3 +264,11 @@ sigma 14.5 mV against a 237 mV split), but the fast access ended 5.20 ns after C
 4.95 ns of access_end_fast, so it was not kept either. The hand copy stays, and the project row offset_network
 in signoff/pending says so. A fix needs the amplifier to regenerate faster from a small split, or a window
 that ends later without moving the end of the access.
+
+Out-of-reach records
+--------------------
+
+The first out_of_reach entry of swing_lp gave its three attempts as sentences. signoff reads each entry as the
+path of a record, so in the CI run of commit 05366d2 the row ended in an error instead of a miss (the run still
+ended SIGNOFF OPEN, because the row is pending). The attempts are now records of their own in doc/attempts/,
+which the row names.

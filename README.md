@@ -30,7 +30,7 @@ only in the read-pulse and sense-enable timing.
 
 ## Results
 
-The table gives the worst figure over the corners that each row names, from the CI run of commit af6e8cf
+The table gives the worst figure over the corners that each row names, from the CI run of commit af4d98f
 (`.ci/run` on a clean clone, which runs `signoff run signoff/hl_array.toml` and `signoff run
 signoff/hoard_latch.toml`). Every macro bench simulates the bit-cell array, the precharge, the sense amplifier
 and the output latch extracted from their drawn layouts (layout/, Magic, capacitance only), with the decoder and
@@ -59,7 +59,7 @@ low-power write.
 | access_end_fast: end of access within 90 % of the 5.5 ns CLK high time (project row) | at most 4.95 ns | 4.58 ns | ss_cold, 1.62 V | extracted | met |
 | access_end_lp: end of access within 90 % of the 25 ns CLK high time (project row) | at most 22.5 ns | 20.3 ns | ss_cold, 1.2 V | extracted | met |
 | standby: whole macro, a bit (project row) | at most 2000 pA | 121 pA | ff_hot, 1.4 V | extracted | met |
-| swing_lp: falling bitline at SE (project row) | at most 600 mV | 704 mV | ss_cold, 1.2 V | extracted | missed, in signoff/pending |
+| swing_lp: falling bitline at SE (project row) | at most 600 mV | 704 mV (615 mV at sf_cold) | ss_cold, 1.2 V | extracted | missed, out of reach after four attempts (doc/attempts/), in signoff/pending |
 | swing_fast: falling bitline at SE (project row) | at most 600 mV | 528 mV | ss_cold, 1.62 V | extracted | met |
 | write_bitlines_lp and _fast: driven bitline off its rail (project rows) | at most 100 mV | 59.7 mV | sf_cold, 1.98 V (checkerboard) | extracted | met |
 | mode_change: supply ramp and SPEED changes (project row) | 0 errors | 0 | tt, 1.8 and 1.2 V | extracted | met |
@@ -67,13 +67,26 @@ low-power write.
 | write energy and peak current, fast mode (published) | none | 33.0 pJ, 29.1 mA at tt, 1.8 V; 37.3 pJ, 36.1 mA at ff_hot, 1.98 V | fast mode | extracted | recorded |
 | read energy, low-power mode (published) | none | 3.56 pJ | tt, 1.2 V | extracted | recorded |
 | logic_reset: controller outputs unknown after one edge with CE low, in Icarus | 0 | 0 | tt | RTL with the kit's cell models | met |
-| model_access, logic_bench, flow_routed, flow_setup, flow_hold | as locked | none | | | not built, in signoff/pending |
+| logic_bench: failed checks of the controller's self-checking bench, in Icarus | 0 | 0 (2,212 accesses on the RTL and 2,212 on Yosys's netlist) | tt | RTL and netlist with the kit's cell models, unit delays | met |
+| model_access: model against the extracted macro's access time, both modes | at most 15 % | 0.94 % | ff_hot, 1.2 V | model against extracted | met at every corner, 1.2 and 1.62 V |
+| model_sense_fail: share of columns that misread (project row) | at most 1 ppm | 7.5e-48 ppm | fs_hot, 1.2 V | model | met |
+| model_leakage_tail: 99.9th-percentile cell at 1.4 V (project row) | at most 1000 pA | 21.7 pA | ff_hot | model | met |
+| flow_routed: controller routed by the stock OpenROAD flow, DRC and antenna violations | 0 | 0 | slow and fast Liberty, both modes | OpenROAD flow | met |
+| flow_setup: worst setup slack, 5 % derate | at least 0 ns | 0.0000 ns | both corners and modes | OpenROAD flow | met; every input arrives while its latch is open, so the latches borrow and report 0, and the paths beyond them have at least 2.02 ns (doc/flow.rst) |
+| flow_hold: worst hold slack, 5 % derate | at least 0 ns | 0.107 ns | fast corner, fast mode | OpenROAD flow | met |
+| planted faults: two in circuits, one in the layout, one in the logic | caught | 4 of 4 | | | pullup_min_length (hold_leakage), pullup_low_vt (model_leakage_tail), read_buffer_length (lvs of hl_array), se_in_writes (logic_bench) |
 
 The drawn blocks' sizes and the array's extracted line capacitances are in the datasheet, and the results at
 the crossings of the specification's ranges, outside CI, are in doc/crossings.rst (they predate the drawn
-periphery). That CI run ended with signoff/hl_array.toml at SIGNOFF PASS and signoff/hoard_latch.toml at
-SIGNOFF OPEN and took 4,871 s on 8 cores and 418 CPU-minutes, against the 45 minutes and 180 CPU-minutes
-that the project allows (doc/simulation_cost.rst). The budget is listed in signoff/pending.
+periphery). The model's figures at each corner, beside the macro's, are in the datasheet and doc/model.rst.
+signoff's own tables label every row of the macro's configuration "on the schematic", because that
+configuration simulates the decoder, the write driver and the bit cell from their schematics; the array,
+precharge, sense amplifier and output latch in the same runs are the extracted ones
+(build/signoff/hoard_latch/netlists). That CI run ended with signoff/hl_array.toml at SIGNOFF PASS and
+signoff/hoard_latch.toml at SIGNOFF OPEN, whose open items (swing_lp and read_energy_goal) are listed in
+signoff/pending beside the project's own open items, with every planted fault caught, and took 4,487 s on 8
+cores and 391.5 CPU-minutes, against the 45 minutes and 180 CPU-minutes that the
+project allows (doc/simulation_cost.rst). The budget is listed in signoff/pending.
 
 ## Use
 
@@ -83,6 +96,7 @@ that the project allows (doc/simulation_cost.rst). The budget is listed in signo
 | `make check` | the project's tests (pytest), then `signoff run` on the drawn blocks (signoff/hl_array.toml) and on the macro (signoff/hoard_latch.toml), then prints signoff/pending |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.rst) |
 | `make flow` | the controller through the stock OpenROAD flow in both modes (doc/flow.rst) |
+| `make model-records` | the model's long records over supply, temperature and leakage populations, outside CI (doc/model.rst) |
 
 `make build` types out the controller's netlist (Yosys, then rtl/to_spice.py), the array (spice/gen_array.py),
 the macro testbenches (benches/gen_benches.py) and the layout of every drawn block (layout/, with gdstk) into

@@ -88,6 +88,17 @@ signoff/pending beside the project's own open items, with every planted fault ca
 cores and 391.5 CPU-minutes, against the 45 minutes and 180 CPU-minutes that the
 project allows (doc/simulation_cost.rst). The budget is listed in signoff/pending.
 
+## Release
+
+`signoff run signoff/hl_array.toml --release` on commit af4d98f ended SIGNOFF PASS (exit 0): the drawn blocks are ready for a release. The same for
+signoff/hoard_latch.toml was not run on that commit: a whole run of the macro's configuration takes about an
+hour here and could not follow the CI run within the session. Its CI run names what stands in the way. Only a
+row with three recorded attempts (out_of_reach) may stand open at a release, and swing_lp is the one such row.
+read_energy_goal, the project's 7.2 pJ goal for the read energy (7.95 pJ against the specification's 8 pJ), is
+open without them, so the macro's configuration is not ready for a release. The project's own open items in
+signoff/pending (ci_budget, periphery_in_macro and offset_network) are not signoff's, and say what else a
+release of this design still lacks.
+
 ## Use
 
 | command | what it does |

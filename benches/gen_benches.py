@@ -530,6 +530,35 @@ def read_bench():
     return program, control, extra
 
 
+def energy_bench():
+    """Row 15 read after a read, after a write and after an idle cycle, each time raising every Q.
+
+    Every other row holds the word read, so that each falling bitline meets the most unselected buffers
+    that its word turns on, and row 0 holds the complement. Row 15 is read only after Q holds row 0's
+    word, so that every Q rises and every address bit changes. The write stores row 0's own word again.
+    """
+    program = Program("energy", "energy: reads that raise every output, after a read, a write and an idle cycle",
+                      uniform(FULL, row0=0))
+    program.idle()
+    program.read(0)
+    program.read(15)
+    program.read(0)
+    program.write(0, 0)
+    program.read(15)
+    program.read(0)
+    program.idle()
+    program.read(15)
+    program.idle()
+    control = Control(program)
+    control.start_worst("worst_read")
+    for index, label in ((2, "after_read"), (5, "after_write"), (8, "after_idle")):
+        control.energy(index, f"read_pj_{label}")
+        control.fold("worst_read", f"read_pj_{label}")
+    control.report_worst("read_pj", "worst_read")
+    control.errors()
+    return program, control, []
+
+
 # the words that size the write drivers: one bitline of a pair against fifteen others on every row ground
 SINGLE_ONE = 0x0001
 SINGLE_ZERO = SINGLE_ONE ^ FULL
@@ -680,6 +709,7 @@ def mode_change_bench():
 
 BENCHES = {
     "read": read_bench,
+    "energy": energy_bench,
     "write": write_bench,
     "checkerboard": checkerboard_bench,
     "march": march_bench,

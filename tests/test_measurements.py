@@ -238,6 +238,75 @@ def test_read_energy_without_a_supply_current_prints_no_figure(tmp_path):
     assert "access_ns" in figures
 
 
+# energy bench: reads of row 15 after a read, a write and an idle cycle; 10 ns cycles at 1.8 V
+ENERGY_READS = {"after_read": 2, "after_write": 5, "after_idle": 8}
+
+
+def energy_run(tmp_path, charges, stuck=None, deck_edit=None):
+    """The energy bench's lines, with a square load of charges[label] pC in that read's cycle."""
+    program, control, extra = gen_benches.energy_bench()
+    waves = Waves(VDD, PER)
+    waves.clock([(index + 0.5) * PER for index in range(len(program.cycles))])
+    for bit in range(gen_benches.WIDTH):
+        waves.level(f"q{bit}", 0.0)
+    held = 0
+    for index, word in enumerate(gen_benches.contents(program)):
+        if word is None or word == held:
+            continue
+        for bit, (old, new) in enumerate(zip(bits(held), bits(word))):
+            if old != new and (index, bit) != stuck:
+                waves.step(f"q{bit}", (index + 0.7) * PER, VDD * new)
+        held = word
+    # left out: a pulse before the first read's input change and one in the cycle after the last read
+    waves.pulse(2.05 * PER, 0.3e-9, 20e-3)
+    for label, index in ENERGY_READS.items():
+        # counted: a pulse after the read's input change and one after its edge
+        waves.pulse((index + 0.2) * PER, 1e-9, charges[label] * 1e-3 / 2)
+        waves.pulse((index + 0.6) * PER, 1e-9, charges[label] * 1e-3 / 2)
+    waves.pulse(9.2 * PER, 1e-9, 20e-3)
+    deck = generated_deck(waves, program, control, extra, len(program.cycles) * PER)
+    if deck_edit:
+        deck = deck_edit(deck)
+    return run(deck, tmp_path)
+
+
+def test_energy_bench_reads_raise_every_output_after_each_access():
+    program, _, _ = gen_benches.energy_bench()
+    expected = gen_benches.contents(program)
+    for index in ENERGY_READS.values():
+        assert expected[index] == gen_benches.FULL
+        assert program.cycles[index].row == 15
+        before = next(word for word in reversed(expected[:index]) if word is not None)
+        assert before == 0
+    assert [program.cycles[index - 1].op for index in ENERGY_READS.values()] == ["read", "write", "idle"]
+    # every other row holds the word read
+    assert all(program.preload[row] == gen_benches.FULL for row in range(1, 16))
+
+
+def test_read_energy_of_each_read_and_the_worst_in_either_order(tmp_path):
+    for worst in ENERGY_READS:
+        charges = {label: 1.0 + 0.5 * position for position, label in enumerate(ENERGY_READS)}
+        charges[worst] = 4.0
+        figures = energy_run(tmp_path, charges)[0]
+        for label, charge in charges.items():
+            assert figures[f"read_pj_{label}"] == pytest.approx(charge * VDD, rel=0.01)
+        assert figures["read_pj"] == pytest.approx(4.0 * VDD, rel=0.01)
+        assert figures["errors"] == 0
+
+
+def test_energy_bench_counts_a_wrong_bit(tmp_path):
+    figures = energy_run(tmp_path, {label: 1.0 for label in ENERGY_READS}, stuck=(5, 9))[0]
+    assert figures["errors"] == 1
+
+
+def test_read_energy_without_a_supply_current_prints_no_worst_figure(tmp_path):
+    figures, output = energy_run(tmp_path, {label: 1.0 for label in ENERGY_READS},
+                                 deck_edit=lambda deck: deck.replace(".save v(clk) i(vdd) ", ".save v(clk) "))
+    assert "read_pj" not in figures
+    assert "read_pj not measured" in output
+    assert "read_pj_after_write" not in figures
+
+
 # write bench: two phases of 50 ns cycles at 1.2 V, each from its own array contents
 WVDD = 1.2
 WPER = 50e-9

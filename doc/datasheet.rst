@@ -93,8 +93,8 @@ Timing diagrams
 ---------------
 
 The controller captures A, CE, WE and SPEED in latches that are transparent while CLK is low, and D in latches
-that are open while CLK is low unless a read is set up. The rising edge starts exactly one access, which the
-replica chain times and ends before CLK falls.
+that close only while a write holds CLK high. The rising edge starts exactly one access, which the replica
+chain times and ends before CLK falls.
 
 .. code-block:: text
 
@@ -169,7 +169,12 @@ Characteristics
 .. image:: offset_split.png
 
 The energies are the macro's own supply charge over one whole cycle, from the access's input change to the
-next one. Write energy is high because every unselected cell connects its row ground to one bitline through
+next one. The fast-mode read energy is the worst read of the energy bench, in which rows 1 to 15 hold 0xFFFF
+and row 0 holds 0x0000, and row 15 is read after a read of row 0, after a write of row 0 and after an idle
+cycle, so that all 16 Q bits rise and every address bit changes. D is held during reads. Because the data
+latches are open outside a write, a change of D in a read or an idle cycle charges the write-data lines, about
+83 fJ for each D bit that rises (a copy of the energy bench with all 16 D bits raised in the read after a read,
+tt, 1.8 V, every block extracted). Write energy is high because every unselected cell connects its row ground to one bitline through
 its conducting buffer, and while the bitlines are driven the row grounds are held only by keepers, so current
 flows from each driven-high bitline through two buffers into a driven-low one. The write drivers hold both
 bitlines within 100 mV of their rails on the worst words (a single 1 or a single 0 written over an array of 0s
@@ -246,8 +251,8 @@ driver at the column pitch, and the decoder stands to the left of the rows:
      - 6.82 by 18.36 um
      - 125.2 um2
    * - hl_dout_latch
-     - 6.82 by 4.70 um
-     - 32.1 um2
+     - 6.82 by 4.30 um
+     - 29.3 um2
    * - hl_write_driver
      - 6.82 by 62.1 um
      - 423.6 um2

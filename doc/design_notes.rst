@@ -571,3 +571,33 @@ The model's path deck reads two probe columns from lower cell supplies to fit th
 against split. With the lighter RWLB pull-down, the probe at 0.65 of the supply split 3.7 mV at ss_cold,
 1.62 V, its output never toggled, and the model bench failed. The probes now run at 0.9 and 0.8 of the supply,
 and model_access holds within 1.51 % at every corner (CI run of commit caaf538).
+
+Read energy after a write or an idle cycle
+------------------------------------------
+
+The energy bench once measured a single read that raised 8 of the 16 Q bits after a read. It now reads row 15
+(0xFFFF, like every other row but row 0) after a read, a write and an idle cycle of row 0 (0x0000), so that all
+16 Q bits rise and every address bit changes. On the design of commit 6f653cf those reads took 8.34, 8.79 and
+8.69 pJ at tt, 1.8 V with every block extracted (signoff sim of the energy bench). Each rising Q takes its load's
+charge, about 46 fJ a bit, from the macro's supply. After a write or an idle cycle the 16 data latches, open
+since CLK fell, closed again on the read's own input change, which cost 0.33 pJ in the read. Supply currents
+split by block and by device group in copies of the energy deck (``build/breakdown``, not kept) gave 3.36 pJ for
+the sense amplifiers, 2.63 pJ for the controller, 1.19 pJ for the output latches with their loads, 0.79 pJ for
+the decoder and 0.38 pJ for the precharge in the read after a read.
+
+The data latches now close only while a write holds CLK high, because D is held through CLK high anyway, so a
+read or an idle cycle never clocks them. The predecode and row select, which settle during the setup time, are
+cut to minimum devices and a 1.2 um select pull-up, the output latch's set and reset gates to 0.42 and 0.6 um,
+and three devices of the sense amplifier's local enable chain and its output pull-downs to minimum or 0.64 um.
+The two write taps of the chain are gated by we_q (o21a_2 in place of or2_2), so that a read's pass down the
+chain leaves them still. The reads then took 7.79, 7.91 and 7.80 pJ (signoff sim of the energy bench), the access at ss_cold, 1.62 V 4.51 ns and its end 4.64 ns, the low-power write at sf_cold 9.09 ns, and the
+offset sigma at ff_hot 12.2 mV at 1.62 V and 13.0 mV at 1.98 V (30 samples, against 12.2 and 12.7 mV with the
+earlier amplifier and output latch in the same bench). The read after a write still pays
+about 0.12 pJ more than the others, because the bitlines that the write drove low are still recovering when the
+next cycle's input change comes 1 ns after CLK falls.
+
+Three further changes were tried and left out. An and3b_2 for the start gate and the SE driver saved 0.13 pJ
+on the schematics but took the access at ss_cold, 1.62 V to 4.87 ns and its end to 4.93 ns, against 4.95 ns. A
+write pulse two stages shorter saved only 0.02 pJ in the read after a write, because synthesis then built the
+sequence end from other gates that toggled in every read. A clkbuf_4 clock buffer saved 0.01 pJ and slowed the
+access by 50 ps at tt.

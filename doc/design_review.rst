@@ -5,7 +5,7 @@ Findings DR1 to DR10 came from reading the plan before design work, with hand ca
 model and Liberty files. Each finding below gives the failing case, its severity, the fix built into the design, and the test or
 run that covers it. Findings R1 and R2 came from a second reading of the plan and the specification and had not
 been simulated when they were filed. Cases R3 to R11 came from the review of the first circuit, and F1 to F5
-from the review of the drawn macro. The state
+from the review of the drawn macro. E1 came from later runs of the drawn macro. The state
 column gives the figure of the covering rows in the CI run of commit caaf538 recorded in the README, with every
 drawn block extracted.
 
@@ -246,3 +246,9 @@ drawn block extracted.
      - Not repaired here: the model is to take its parameters from separate block decks.
      - model_access against the macro with every block extracted.
      - open; model_access is met by construction
+   * - E1
+     - Reads raising all 16 Q bits after a write took 8.79 pJ (tt, 1.8 V).
+     - Breaks read energy
+     - Data latches close only in a write's CLK high; decoder, latch, sense chain trimmed.
+     - read_energy_after_* rows
+     - met, 7.91 pJ

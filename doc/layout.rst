@@ -206,7 +206,7 @@ gate contacts, and it must be tied by a neighbouring block.
 Output latch
 ------------
 
-hl_dout_latch is 6.82 by 4.70 um. The n devices sit in a row above the p-tap and VSS rail, the p devices in a
+hl_dout_latch is 6.82 by 4.30 um. The n devices sit in a row above the p-tap and VSS rail, the p devices in a
 row below the n-tap and VDD rail, and a routing channel between them holds the poly links and the gate
 contacts. The set gate is drawn on the left and the reset gate is its mirror image on the right. In each, the
 input gate is the outer finger and the feedback gate the inner one, and the output leaves on metal 1 down the
@@ -243,9 +243,9 @@ wiring below, summed over every capacitor that touches a net.
    * - PCH_B
      - 1.44
    * - QI, QBI
-     - 1.88, 2.36
+     - 1.78, 2.24
    * - Q
-     - 0.88
+     - 0.85
 
 Row decoder
 -----------

@@ -138,7 +138,12 @@ def characteristics(spec, label):
     standby, _ = bench_runs(spec, "standby")
     leakage, _ = bench_runs(spec, "leakage")
     rows = [
-        ["read energy, fast mode", "tt, 1.8 V", f"{pick(energy, 'tt', 1.8, 'read_pj'):.2f} pJ"],
+        ["read energy, fast mode, worst read of the energy bench", "tt, 1.8 V",
+         f"{pick(energy, 'tt', 1.8, 'read_pj'):.2f} pJ"],
+        *[[f"read energy, fast mode, 0xFFFF after {before} (all 16 Q bits rise)", "tt, 1.8 V",
+           f"{pick(energy, 'tt', 1.8, 'read_pj_after_' + case):.2f} pJ"]
+          for case, before in (("read", "a read of 0x0000"), ("write", "a write, Q holding 0x0000"),
+                               ("idle", "an idle cycle, Q holding 0x0000"))],
         ["read energy, low-power mode", "tt, 1.2 V", f"{pick(read_lp, 'tt', 1.2, 'read_pj'):.2f} pJ"],
         ["write energy and peak supply current, low-power mode", "tt, 1.2 V",
          f"{pick(write_lp, 'tt', 1.2, 'write_pj'):.1f} pJ, {pick(write_lp, 'tt', 1.2, 'peak_ma'):.2f} mA"],

@@ -198,10 +198,11 @@ def row_cell():
     taps += row_taps(cell, x, strap="VSS")
     straps.append((x, "VSS"))
     plb = snap(x + 0.155)
-    nor = pstrip(cell, GAP, 2, [0.25, 0.25])
-    nsa = nstrip(cell, GAP, 0.65, [0.15])
-    nsb = nstrip(cell, nor.x1 - 0.65, 0.65, [0.15])
-    phb = snap(nor.x1 + CLEAR)
+    nor = pstrip(cell, GAP, 1.2, [0.25, 0.25])
+    nsa = nstrip(cell, GAP, 0.42, [0.15])
+    nsb = nstrip(cell, snap(nsa.x1 + ENDS), 0.42, [0.15])
+    # PHB's column keeps the place that a 2 um select gave it, so the rest of the row stays put
+    phb = snap(GAP + 2 + CLEAR)
     column(cell, plb, nsa.gates[0][0], nor.gates[0][1])
     extend(cell, nor, 0, plb - 0.075)
     extend(cell, nsa, 0, plb - 0.075)
@@ -436,10 +437,10 @@ def inverter(cell, x, p_size, n_size):
 
 def nand(cell, x):
     """Predecode nand2, a input on the left gate; returns the gate xs, the output x and the next free x."""
-    pa = pmos(cell, x, 1, 0.25, 1)
-    pb = pmos(cell, pa.bbox[2] + 0.3, 1, 0.25, 1)
-    na = nmos(cell, centre(pa) - footprint(0.15) / 2, 1, 0.15, 1)
-    nb = nmos(cell, centre(pb) - footprint(0.15) / 2, 1, 0.15, 1)
+    pa = pmos(cell, x, 0.42, 0.25, 1)
+    pb = pmos(cell, pa.bbox[2] + 0.3, 0.42, 0.25, 1)
+    na = nmos(cell, centre(pa) - footprint(0.15) / 2, 0.5, 0.15, 1)
+    nb = nmos(cell, centre(pb) - footprint(0.15) / 2, 0.5, 0.15, 1)
     supply(cell, pa, (0,), "p")
     supply(cell, pb, (1,), "p")
     supply(cell, nb, (1,), "n")
@@ -465,8 +466,8 @@ def predecode():
     x = GAP
     gates = {}
     outputs = {}
-    gates["AL"], outputs["ALB"], x = inverter(cell, x, (0.84, 0.25, 1), (0.42, 0.15, 1))
-    gates["AH"], outputs["AHB"], x = inverter(cell, x + 0.3, (0.84, 0.25, 1), (0.42, 0.15, 1))
+    gates["AL"], outputs["ALB"], x = inverter(cell, x, (0.42, 0.25, 1), (0.42, 0.15, 1))
+    gates["AH"], outputs["AHB"], x = inverter(cell, x + 0.3, (0.42, 0.25, 1), (0.42, 0.15, 1))
     inputs = {0: ("ALB", "AHB"), 1: ("AL", "AHB"), 2: ("ALB", "AH"), 3: ("AL", "AH")}
     for k in range(4):
         if k == 2:

@@ -16,7 +16,7 @@ AXIS = WIDTH / 2
 TAP_HEIGHT = 0.29
 VSS_TAP = 0.3
 N_BOTTOM = VSS_TAP + TAP_HEIGHT + 0.27
-N_TOP = N_BOTTOM + 1.0
+N_TOP = N_BOTTOM + 0.6
 QI_TRACK = N_TOP + 0.175
 PADS = N_TOP + 0.62
 QBI_TRACK = PADS + 0.44
@@ -33,8 +33,8 @@ def nand():
     cell = gdstk.Cell("hl_dout_latch_nand")
 
     # parallel pull-ups share QI in the middle, the series pull-downs put QI at the outer edge
-    pull_up = mos(cell, "p", EDGE, P_BOTTOM, 1.2, 0.25, fingers=2, gate=None)
-    pull_down = mos(cell, "n", EDGE + 0.075, N_BOTTOM, 2.0, 0.15, fingers=2, gate=None)
+    pull_up = mos(cell, "p", EDGE, P_BOTTOM, 0.84, 0.25, fingers=2, gate=None)
+    pull_down = mos(cell, "n", EDGE + 0.075, N_BOTTOM, 1.2, 0.15, fingers=2, gate=None)
 
     # gates: input outside, feedback inside, joined across the channel and contacted on one row
     pads = []

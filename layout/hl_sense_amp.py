@@ -127,7 +127,7 @@ def draw():
     tap_bottom = 0.2
     vss_low = tap_row(half, "p", tap_bottom, [VSS_TRACK])
     on_top = tap_bottom + TAP_HEIGHT + 0.3 + 0.84
-    out_n = half.pair("n", 1.0 - 0.36, on_top - 0.84, 0.84, 0.15, gate="top")
+    out_n = half.pair("n", 1.0 - 0.36, on_top - 0.64, 0.64, 0.15, gate="top")
     op_bottom = on_top + GAP
     out_p = half.pair("p", 1.0 - 0.36, op_bottom, 0.42, 0.15, gate="bottom")
     column(half, out_n.sd[1], vss_low, on_top)
@@ -282,8 +282,8 @@ def draw():
     # The first and last stages sit symmetric about the axis with their sources outward, so BL and BLB
     # cross the same wiring here. Every link lands on the next gate through local interconnect.
     kn = t2 + TAP_HEIGHT + 0.3
-    chain = [(-1.6, 0.42, 0.15, 0.84, 0.15, 1), (-0.55, 0.64, 0.15, 1.0, 0.25, 1),
-             (0.5, 0.42, 0.15, 0.84, 0.15, 1), (1.6, 0.84, 0.15, 0.84, 0.25, 0)]
+    chain = [(-1.6, 0.42, 0.15, 0.42, 0.15, 1), (-0.55, 0.42, 0.15, 1.0, 0.25, 1),
+             (0.5, 0.42, 0.15, 0.84, 0.15, 1), (1.6, 0.42, 0.15, 0.64, 0.25, 0)]
     kn_top = kn + 0.84
     kp = kn_top + GAP
     kp_top = kp + 1.0

@@ -67,9 +67,10 @@ module hl_ctrl (
       speed_q <= SPEED;
     end
 
-  // data capture, closed ahead of a read to save its clock energy; an idle cycle opens it, so
-  // D_Q is known after the first edge with CE low
-  assign data_gate_n = clk_buf | (CE & ~WE);
+  // data capture, closed only while a write holds CLK high, so that reads and idle cycles never clock
+  // it. D_Q follows D in every other phase, so a change of D outside a write charges the write-data
+  // lines. D_Q is known once CE has been low.
+  assign data_gate_n = clk_buf & ce_q & we_q;
 
   always_latch
     if (!data_gate_n)
@@ -108,12 +109,15 @@ module hl_ctrl (
   (* keep, dont_touch = "true" *)
   sky130_fd_sc_hd__or2_2 sense_start_gate (.A(fast_chain[FAST_SENSE_START]), .B(slow_chain[SLOW_SENSE_START]),
                                            .X(sense_start));
+  // The two write taps are gated by we_q, so that a read's pass down the chain does not toggle them
+  // or the drivers behind them.
   (* keep, dont_touch = "true" *)
-  sky130_fd_sc_hd__or2_2 write_pulse_end_gate (.A(fast_chain[FAST_WRITE_END]), .B(slow_chain[SLOW_WRITE_END]),
-                                               .X(write_pulse_end));
+  sky130_fd_sc_hd__o21a_2 write_pulse_end_gate (.A1(fast_chain[FAST_WRITE_END]), .A2(slow_chain[SLOW_WRITE_END]),
+                                                .B1(we_q), .X(write_pulse_end));
   (* keep, dont_touch = "true" *)
-  sky130_fd_sc_hd__or2_2 drive_end_gate (.A(fast_chain[FAST_WRITE_END + FAST_DRIVE_HOLD]),
-                                         .B(slow_chain[SLOW_WRITE_END + SLOW_DRIVE_HOLD]), .X(drive_end));
+  sky130_fd_sc_hd__o21a_2 drive_end_gate (.A1(fast_chain[FAST_WRITE_END + FAST_DRIVE_HOLD]),
+                                          .A2(slow_chain[SLOW_WRITE_END + SLOW_DRIVE_HOLD]), .B1(we_q),
+                                          .X(drive_end));
 
   assign sequence_end = we_q ? write_end : read_end;
 

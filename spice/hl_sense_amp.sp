@@ -32,9 +32,9 @@ Xbuffer_n DRIVE DECIDE VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as
 Xbuffer_p DRIVE DECIDE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, l 0.25 because it is off in hold
 Xbuffer_nb DRIVE_B DECIDE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ strong against the pmos for the low trip
 Xbuffer_pb DRIVE_B DECIDE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, l 0.25 because it is off in hold
-Xout_n SAO DRIVE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ output latch input and wire
+Xout_n SAO DRIVE VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ output latch input and wire
 Xout_p SAO DRIVE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, only restores the precharged level
-Xout_nb SAOB DRIVE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ output latch input and wire
+Xout_nb SAOB DRIVE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ output latch input and wire
 Xout_pb SAOB DRIVE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, only restores the precharged level
 
 * precharge
@@ -57,10 +57,10 @@ Xequal_mid X RELEASE XB VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 a
 
 * se inverted
 Xlocal_bar_n SE_BAR SE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, the only load on SE
-Xlocal_bar_p SE_BAR SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ on in hold
+Xlocal_bar_p SE_BAR SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum; on in hold, and its edge only ends the window
 
 * precharge release
-Xrelease_n RELEASE SE_BAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ turns the precharge back on at the end of the window
+Xrelease_n RELEASE SE_BAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum; turns the precharge back on at the end of the window
 Xrelease_p RELEASE SE_BAR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ six small gates and the tail stage, l 0.25 because it is off in hold
 .ends
 
@@ -70,6 +70,6 @@ Xrelease_p RELEASE SE_BAR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=
 * draws current at any SE slope.
 Xtail_bar_n TAIL_BAR RELEASE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak against the pmos, so it trips only once RELEASE is near the supply
 Xtail_bar_p TAIL_BAR RELEASE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ on in hold
-Xenable_n SE_TAIL TAIL_BAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum for the tail gate
-Xenable_p SE_TAIL TAIL_BAR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ one tail gate, l 0.25 because it is off in hold
+Xenable_n SE_TAIL TAIL_BAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum; turns the tail off at the end of the window
+Xenable_p SE_TAIL TAIL_BAR VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.25 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ one tail gate, l 0.25 because it is off in hold
 .ends

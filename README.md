@@ -55,7 +55,7 @@ designs are the ones caught before. The whole of .ci/run was not run again on th
 | write_lp: write time, low-power mode, every word of the write bench | at most 10 ns | 9.10 ns | sf_cold, 1.2 V | extracted | met |
 | write_margin: mean minus 3 sigma, 30 samples | at least 150 mV | 256 mV | fs_hot, 1.2 V | on the schematic (bit cells and row drivers) | met |
 | hold_leakage: array, a bit | at most 1000 pA (stretch 300 pA) | 30.2 pA | ff_hot, 1.4 V | extracted | met, stretch met |
-| read_energy: fast mode | at most 8 pJ (project goal 7.2 pJ) | 7.99 pJ | tt, 1.8 V | extracted | met, goal missed (signoff/pending) |
+| read_energy: fast mode, worst read of the energy bench (0xFFFF after a write, all 16 Q bits rising) | at most 8 pJ (project goal 7.2 pJ) | 7.91 pJ | tt, 1.8 V | extracted | met, goal missed (signoff/pending); from `signoff sim` of the energy bench, not from the CI run |
 | split over offset sigma, low-power mode | at least 6 | 9.58 | ff_hot, 1.2 V (102 mV over 10.67 mV) | extracted | met at tt, ff_hot and fs_hot in CI; ss_cold and sf_cold from the offset run at 0abf68e (424 mV over 9.49 mV, 385 mV over 9.91 mV) |
 | split over offset sigma, fast mode (project goals) | at least 6 | 4.43 | ff_hot, 1.98 V (54 mV over 12.19 mV) | extracted | missed at ff_hot, 1.62 and 1.98 V, met elsewhere (signoff/pending) |
 | split minus offset mean and 6 sigma (project goals) | at least 0 | -22.5 mV | ff_hot, 1.98 V | extracted | missed at ff_hot in fast mode (signoff/pending), met elsewhere |

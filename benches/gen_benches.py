@@ -38,6 +38,7 @@ class Program:
     preload: dict
     cycles: list = field(default_factory=list)
     uniform: bool = True
+    step: str = "{per/100}"
 
     def add(self, op, row=0, word=0, **fixed):
         cycle = Cycle(op, row, word, **fixed)
@@ -492,7 +493,7 @@ def deck(program, control, extra_saves):
     lines += stimulus(*programs) + preload(*programs)
     # the whole macro's operating point does not converge in useful time, so the run starts from the
     # preloaded cells with uic and the first cycle, with CE low, resets the controller
-    step = "{per/100}" if program.uniform else "0.1n"
+    step = program.step if program.uniform else "0.1n"
     lines += ["", *saves(program, extra_saves), ".options method=gear", f".tran {step} {{stop}} uic", "",
               ".control", "set num_threads=1", "run", *control.lines, ".endc", ".end", ""]
     return "\n".join(lines)
@@ -515,7 +516,8 @@ def read_bench():
     """Row 15 after row 0 holding its complement; every other row holds the word read."""
     preload = {row: READ_WORD for row in range(ROWS)}
     preload[0] = READ_WORD ^ FULL
-    program = Program("read", "read: row 15 after row 0 holding the complement word", preload)
+    program = Program("read", "read: row 15 after row 0 holding the complement word", preload,
+                      step=f"{{vdd >= 1.5 ? {READ_STEP['fast']} : {READ_STEP['low_power']}}}")
     program.idle()
     program.read(0)
     program.read(15)
@@ -557,6 +559,12 @@ def energy_bench():
     control.report_worst("read_pj", "worst_read")
     control.errors()
     return program, control, []
+
+
+# The fast read pulse is one chain stage, about 180 ps on the row ground at ff_hot, and the split is its
+# integral, so the read bench caps the step where halving it moves the split by less than 2 % (ff_hot, 1.62
+# and 1.2 V). Twice these steps moved it by 3.5 and 2.8 %.
+READ_STEP = {"fast": "10p", "low_power": "25p"}
 
 
 # the words that size the write drivers: one bitline of a pair against fifteen others on every row ground

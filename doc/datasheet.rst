@@ -87,7 +87,8 @@ Operating conditions
      - 25 ns
      - 25 ns
 
-The temperature range is 0 to 70 C.
+The temperature range is 0 to 70 C. Each Q drives at most one sky130_fd_sc_hd__buf_2 input and 10 fF of wire, the load at
+which the characteristics are measured.
 
 Timing diagrams
 ---------------

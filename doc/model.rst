@@ -72,8 +72,7 @@ sigma. Eight samples leave the offset's mean with a standard error of about 2.5 
 about a quarter of itself, and the seed is the same at every corner, so the small positive mean that every
 run shows (4 to 6 mV) is that draw's. The sa_offset rows hold the offset on 30 samples of their own bench,
 which the datasheet gives as 10.67 mV sigma and 0.43 mV mean at ff_hot, 1.2 V, against 6.86 and 5.05 mV from the
-model's eight at the same corner. Even at 1.5 times its sigma the model's margin stays above 10 sigma at every
-corner, so model_sense_fail does not turn on that difference.
+model's eight at the same corner.
 
 Hold leakage
 ------------

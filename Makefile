@@ -66,10 +66,10 @@ test:
 # the drawn blocks, then the macro; both run even when the first fails, and the worse exit code is kept.
 # Each starts one simulation a core, but no more than memory holds with 2 GB to spare, at the largest
 # run of its configuration. Both simulate every block extracted, and a macro run then holds 3.6 GB, so
-# five run at a time on 8 cores and 24 GB, and two on 2 cores.
+# six run at a time on 8 cores and 24 GB, and two on 2 cores. /proc/meminfo counts kibibytes.
 ARRAY_RUN_GB ?= 3.6
 MACRO_RUN_GB ?= 3.6
-jobs = $(shell awk -v run=$(1) -v cores=$$(nproc) '/^MemTotal/ { n = int(($$2 / 1048576 - 2) / run); \
+jobs = $(shell awk -v run=$(1) -v cores=$$(nproc) '/^MemTotal/ { n = int(($$2 * 1024 / 1e9 - 2) / run); \
 	if (n > cores) n = cores; if (n < 1) n = 1; print n }' /proc/meminfo)
 
 signoff: build
@@ -77,9 +77,14 @@ signoff: build
 	signoff run $(CONFIG) -j $(call jobs,$(MACRO_RUN_GB)); second=$$?; \
 	exit $$(( first > second ? first : second ))
 
-check: build test signoff
-	@echo "--- signoff/pending"
-	@cat signoff/pending
+# the tests run beside the sign-off's simulations, and their log is printed after the sign-off's
+check: build
+	@$(PYTHON) -m pytest -q tests > build/test.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff; signed=$$?; \
+	wait $$tests; tested=$$?; \
+	echo "--- tests (pytest)"; cat build/test.log; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	exit $$(( tested > signed ? tested : signed ))
 
 clean:
 	rm -rf build

@@ -39,6 +39,7 @@ class Program:
     cycles: list = field(default_factory=list)
     uniform: bool = True
     step: str = "{per/100}"
+    method: str = "gear"
 
     def add(self, op, row=0, word=0, **fixed):
         cycle = Cycle(op, row, word, **fixed)
@@ -494,7 +495,7 @@ def deck(program, control, extra_saves):
     # the whole macro's operating point does not converge in useful time, so the run starts from the
     # preloaded cells with uic and the first cycle, with CE low, resets the controller
     step = program.step if program.uniform else "0.1n"
-    lines += ["", *saves(program, extra_saves), ".options method=gear", f".tran {step} {{stop}} uic", "",
+    lines += ["", *saves(program, extra_saves), f".options method={program.method}", f".tran {step} {{stop}} uic", "",
               ".control", "set num_threads=1", "run", *control.lines, ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -517,7 +518,7 @@ def read_bench():
     preload = {row: READ_WORD for row in range(ROWS)}
     preload[0] = READ_WORD ^ FULL
     program = Program("read", "read: row 15 after row 0 holding the complement word", preload,
-                      step=f"{{vdd >= 1.5 ? {READ_STEP['fast']} : {READ_STEP['low_power']}}}")
+                      step=f"{{vdd >= 1.5 ? {READ_STEP['fast']} : {READ_STEP['low_power']}}}", method="trap")
     program.idle()
     program.read(0)
     program.read(15)
@@ -562,9 +563,10 @@ def energy_bench():
 
 
 # The fast read pulse is one chain stage, about 180 ps on the row ground at ff_hot, and the split is its
-# integral, so the read bench caps the step where halving it moves the split by less than 2 % (ff_hot, 1.62
-# and 1.2 V). Twice these steps moved it by 3.5 and 2.8 %.
-READ_STEP = {"fast": "10p", "low_power": "25p"}
+# integral, so the read bench integrates with trap and caps the step where halving it moves the split by
+# less than 2 % (ff_hot, 1.62 and 1.2 V: 1.9 and 1.7 %). Twice the low-power step moved it by 3.5 %, and
+# gear needed half these steps for about the same figures, and took longer.
+READ_STEP = {"fast": "20p", "low_power": "50p"}
 
 
 # the words that size the write drivers: one bitline of a pair against fifteen others on every row ground

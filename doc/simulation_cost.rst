@@ -199,12 +199,12 @@ Scheduling
 
 signoff schedules by count alone (``-j``), and has no other scheduling setting. The Makefile's sign-off starts
 one simulation a core, but no more than memory holds with 2 GB to spare at each configuration's largest run:
-ARRAY_RUN_GB (5.3 GB) for signoff/hl_array.toml and MACRO_RUN_GB (3.4 GB) for the macro. That is four and
-six at a time on 8 cores and 24 GB, as before, and two on a 2-core machine, where more runs at a time only
-add memory. At 3.5 GB a run, once the drawn blocks have fewer fingers, 24 GB still holds six macro runs and
-not seven, so the macro stays at six. The drawn blocks' six checkerboards, now run four and then two, would
-then run in one round, which saves one checkerboard's time (about 5 minutes). Both figures are set where
-the Makefile names them, by whoever changes a run's memory.
+ARRAY_RUN_GB and MACRO_RUN_GB, both 3.6 GB, since every macro bench and the drawn blocks' checkerboard
+simulate every block extracted (a read_lp run at tt, 1.2 V peaked at 3.59 GB, a checkerboard at tt, 1.2 V at
+3.58 GB, in signoff sim on this machine). /proc/meminfo counts kibibytes, which the rule converts to
+gigabytes. That is six at a time on 8 cores and 24 GB, so the drawn blocks' six checkerboards run in one round,
+and two on a 2-core machine, where more runs at a time only add memory. Both figures are set where the
+Makefile names them, by whoever changes a run's memory.
 
 Whole CI with every block extracted
 -----------------------------------
@@ -344,3 +344,31 @@ comparable only within each group. At the default tolerances gear reads the acce
 swing 6 % high against the reference, both on the safe side of their limits, and the split 6 % high, which
 the split-over-sigma goals hold with a wide margin. trap at the same tolerances errs three to four times as
 far, and a looser reltol moves the figures further for 12 % less time, so neither was adopted.
+
+The read bench's time step
+--------------------------
+
+The split is the integral of the read pulse, which in fast mode is one chain stage, about 180 ps on the row
+ground at ff_hot. At the other benches' cap of a hundredth of the clock period (100 ps in fast mode, 500 ps
+in low-power mode) gear integrated that pulse long. The read bench therefore integrates with trap, with the
+step capped at 20 ps in fast mode and 50 ps in low-power mode, where halving the step moves the split by less
+than 2 %. Single runs of the read bench at ff_hot with every block extracted (the circuit of commit 65dc7a9)
+gave these splits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method and step cap
+     - fast, 1.62 V
+     - low-power, 1.2 V
+   * - gear, 20 / 10 / 5 ps (fast); 50 / 25 / 12.5 ps (low-power)
+     - 46.38 / 44.77 / 43.99 mV
+     - 96.14 / 93.45 / 92.50 mV
+   * - trap, 20 / 10 ps (fast); 100 / 50 / 25 ps (low-power)
+     - 44.90 / 44.05 mV
+     - 95.65 / 92.37 / 90.86 mV
+
+Halving trap's step from 20 to 10 ps moved the fast split by 1.9 %, and from 50 to 25 ps the low-power
+split by 1.7 %; from 100 to 50 ps it moved by 3.5 %. The access time moved by at most 1 % between these
+runs. gear needed half trap's step for about the same figures. Run by signoff sim on this machine with other
+simulations beside it, the bench took 343 s at ff_hot, 1.62 V (trap, 20 ps).

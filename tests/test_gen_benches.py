@@ -168,3 +168,14 @@ def test_write_that_flips_nothing_is_refused():
     program.idle()
     with pytest.raises(ValueError):
         gen_benches.Control(program).write_time(1)
+
+
+def test_read_bench_caps_its_step_for_the_read_pulse():
+    """The split is the integral of a pulse of one chain stage, so the read bench alone runs trap with
+    a fine cap; the other macro benches keep gear at a hundredth of the period."""
+    read = gen_benches.deck(*gen_benches.read_bench())
+    assert ".options method=trap" in read.splitlines()
+    assert ".tran {vdd >= 1.5 ? 20p : 50p} {stop} uic" in read.splitlines()
+    march = gen_benches.deck(*gen_benches.march_bench())
+    assert ".options method=gear" in march.splitlines()
+    assert ".tran {per/100} {stop} uic" in march.splitlines()

@@ -572,6 +572,19 @@ against split. With the lighter RWLB pull-down, the probe at 0.65 of the supply 
 1.62 V, its output never toggled, and the model bench failed. The probes now run at 0.9 and 0.8 of the supply,
 and model_access holds within 1.51 % at every corner (CI run of commit caaf538).
 
+Model offset search on a coarse step
+------------------------------------
+
+With the sense amplifier trimmed for the read energy, the model bench stopped at ff_hot, 1.62 V: the offset
+search of one of its eight amplifiers ended with its two last splits 5.4 mV apart, over the bench's 2 mV
+bound. Two drives 0.05 % apart had given splits of -17.9 and -23.4 mV, because at the search's 50 ps step the
+integral of the 180 ps read pulse depended on where the steps fell. The search now caps its step at 20 ps in
+fast mode (50 ps in low-power mode). In a run of that corner's offset deck every bracket closed within 1.4 mV,
+every offset lay within 0.2 mV of a run at 10 ps, and the amplifier's offset moved from -20.6 to -18.3 mV. The
+eight amplifiers' sigma at that corner is now 9.33 mV (7.6 mV in the CI run of commit caaf538, before the
+trim), and model_sense_fail there reads 1.10 ppm against its 1 ppm (signoff sim of the model bench;
+signoff/pending).
+
 Read energy after a write or an idle cycle
 ------------------------------------------
 

@@ -60,7 +60,9 @@ The model therefore uses the smaller of the two for the margin and for t_resolve
 The split's own spread follows the read current's relative spread, taken from 16 read buffers under mismatch
 (at 1.2 V for a low-power invocation and at 1.4 V for a fast one). The offset's mean and sigma come from
 eight amplifiers under mismatch, each searched by bisection (twelve steps) on the drive of its reading cells,
-with the split read where SE rises and the decision where the window ends. A column misreads a 1 when its
+with the split read where SE rises and the decision where the window ends. The split is the integral of the
+read pulse, so the search caps its step at 20 ps in fast mode and 50 ps in low-power mode, as the read bench
+does. A column misreads a 1 when its
 offset exceeds the split and a 0 when it lies below minus the split, so the share of failing columns is the
 worse of
 

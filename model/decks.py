@@ -292,7 +292,11 @@ def offset_deck(header, netlist, vdd, pulse, bitline, sense):
         lines += [f"  let middle{k} = (low{k} + high{k})/2", f"  let drive{k} = vdd*sqrt(abs(middle{k}))",
                   f"  if middle{k} > 0", f"    alter vone{k} dc = $&drive{k}", f"    alter vzero{k} dc = 0",
                   "  else", f"    alter vzero{k} dc = $&drive{k}", f"    alter vone{k} dc = 0", "  end"]
-    lines += ["  tran 10p $&stop 0 50p", "  let last = length(v(se)) - 1",
+    # the split is the integral of the read pulse, so the step is capped as in the macro's read bench; at
+    # 50 ps in fast mode one amplifier's split at ff_hot, 1.62 V jumped by 5.4 mV between two drives 0.05 %
+    # apart, and at 20 ps every offset lay within 0.2 mV of a run at 10 ps
+    cap = "20p" if fast else "50p"
+    lines += [f"  tran 10p $&stop 0 {cap}", "  let last = length(v(se)) - 1",
               f"  let se_on = {UNSET}", "  meas tran se_on when v(se)=$&half rise=1",
               f"  if se_on eq {UNSET}", "    let failed = 1", "    break", "  end"]
     for k in range(AMPLIFIERS):

@@ -109,7 +109,7 @@ else a release of this design still lacks.
 | command | what it does |
 |---|---|
 | `make sim` | the macro writes two rows and reads them and their neighbours back at tt, in low-power mode at 1.2 V and in fast mode at 1.8 V |
-| `make check` | the project's tests (pytest), then `signoff run` on the drawn blocks (signoff/hl_array.toml) and on the macro (signoff/hoard_latch.toml), then prints signoff/pending |
+| `make check` | the project's tests (pytest), beside `signoff run` on the drawn blocks (signoff/hl_array.toml) and then on the macro (signoff/hoard_latch.toml); prints the tests' log and signoff/pending after them |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.rst) |
 | `make flow` | the controller through the stock OpenROAD flow in both modes (doc/flow.rst) |
 | `make model-records` | the model's long records over supply, temperature and leakage populations, outside CI (doc/model.rst) |

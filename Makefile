@@ -65,10 +65,10 @@ test:
 
 # the drawn blocks, then the macro; both run even when the first fails, and the worse exit code is kept.
 # Each starts one simulation a core, but no more than memory holds with 2 GB to spare, at the largest
-# run of its configuration. Both simulate every block extracted, and a macro run then holds 3.6 GB, so
-# six run at a time on 8 cores and 24 GB, and two on 2 cores. /proc/meminfo counts kibibytes.
-ARRAY_RUN_GB ?= 3.6
-MACRO_RUN_GB ?= 3.6
+# run of its configuration. Both simulate every block extracted, and a macro run then holds 3.7 GB, so
+# six run at a time on 8 cores and 24 GiB, and two on 2 cores. /proc/meminfo counts kibibytes.
+ARRAY_RUN_GB ?= 3.7
+MACRO_RUN_GB ?= 3.7
 jobs = $(shell awk -v run=$(1) -v cores=$$(nproc) '/^MemTotal/ { n = int(($$2 * 1024 / 1e9 - 2) / run); \
 	if (n > cores) n = cores; if (n < 1) n = 1; print n }' /proc/meminfo)
 

@@ -5,8 +5,8 @@ Findings DR1 to DR10 came from reading the plan before design work, with hand ca
 model and Liberty files. Each finding below gives the failing case, its severity, the fix built into the design, and the test or
 run that covers it. Findings R1 and R2 came from a second reading of the plan and the specification and had not
 been simulated when they were filed. Cases R3 to R11 came from the review of the first circuit, and F1 to F5
-from the review of the drawn macro. E1 came from later runs of the drawn macro. The state
-column gives the figure of the covering rows in the CI run of commit caaf538 recorded in the README, with every
+from the review of the drawn macro. E1 and E2 came from later runs of the drawn macro. The state
+column gives the figure of the covering rows in the CI run of commit 127c249 recorded in the README, with every
 drawn block extracted.
 
 .. list-table::
@@ -28,7 +28,7 @@ drawn block extracted.
        against 15 conducting buffers, both sides active.
      - write_margin and write_lp on a mixed background at every corner; checkerboard at 1.98 V; the
        rows write_bitlines_lp and write_bitlines_fast.
-     - met: margin 256 mV, write 9.10 ns, bitlines within 93.4 mV on every word
+     - met: margin 259 mV, write 9.09 ns, bitlines within 93.5 mV on every word
    * - DR2
      - All rows hold 0x0000 and row 15 is written with 0x0001. The unselected row grounds collapse through
        the buffers on the low bitlines and drag the high bitline down.
@@ -37,7 +37,7 @@ drawn block extracted.
        and restored before the next read, write pulse no longer than the flip needs.
      - write_lp, write_margin and checkerboard with backgrounds that match the written word in some
        columns only, printing both bitline levels (bl_fight_mv).
-     - met: bitlines within 93.4 mV of their rails on every word
+     - met: bitlines within 93.5 mV of their rails on every word
    * - DR3
      - A read pulse ended by SE lets the falling bitline pass the unselected buffers' turn-on, and every
        unselected cell holding the same bit then conducts as a crowbar (about 3 pJ at 1.8 V).
@@ -45,7 +45,7 @@ drawn block extracted.
      - WLEN_R is a short pulse from its own chain tap, SE fires after RWLB is back high, and the energy
        bench runs with every other row holding the word that is read.
      - energy (read_energy), read_lp split rows, swing_lp and swing_fast.
-     - read energy met (7.99 pJ); swing_lp met (434 mV at ss_cold, 1.2 V)
+     - read energy met (7.91 pJ); swing_lp met (399 mV at ss_cold, 1.2 V)
    * - DR4
      - SE timed from the clock drifts against the decoder path by about one inverter pair between corners,
        so at sf_cold SE can fire before RWLB falls.
@@ -60,14 +60,14 @@ drawn block extracted.
      - fs_hot is the design corner for the split and the write margin, every NMOS that sets a margin is at
        L 0.35 to 0.5 um, and the sense amplifier's pair is at W times L of at least 0.5 um2.
      - write_margin with 30 samples and the offset-sigma rows at every corner.
-     - met: margin 256 mV at fs_hot, offset sigma at most 10.7 mV at 1.2 V
+     - met: margin 259 mV at fs_hot, offset sigma at most 10.9 mV at 1.2 V
    * - DR6
      - Input flip-flops alone take 4.5 to 5.4 ns clock to Q at 1.2 V, so a write ends past 10 ns.
      - Breaks write time
      - Inputs captured in latches transparent while CLK is low, an internal clock buffer, and an edge that
        only fires WLEN and WDEN.
      - write_lp at every corner.
-     - met: 9.10 ns at sf_cold
+     - met: 9.09 ns at sf_cold
    * - DR7
      - The first lock implied about 360 macro clock cycles and 300 mismatch runs, 60 to 100 minutes on
        8 cores.
@@ -75,7 +75,7 @@ drawn block extracted.
      - Short checkerboard at every corner, the full march at tt only, the split printed by the read
        bench, write_margin as one .dc sweep, sa_offset capped at 9 short transients.
      - The duration that .ci/run prints, and the cycle cost in doc/simulation_cost.rst.
-     - missed: the CI run took 3,997 s and 303.4 CPU-minutes; in signoff/pending
+     - missed: the CI run took 5,913 s and 570.8 CPU-minutes; in signoff/pending
    * - DR8
      - The kit's cell netlists carry no junction areas and the controller's nets no wire load, so the chain
        runs 25 to 35 % fast in simulation.
@@ -83,7 +83,7 @@ drawn block extracted.
      - Kit cells simulated from their extracted layouts, an estimated wire capacitance on every controller
        net, chain cells kept in synthesis.
      - The access rows; the model's agreement once the model is built.
-     - in place; model_access is met (1.51 % at ss_cold, 1.2 V)
+     - in place; model_access is met (1.21 % at ss_cold, 1.2 V)
    * - DR9
      - With both chain sections in one chain, an edge that samples SPEED = 0 can select a tap that is still
        high from the last fast access.
@@ -107,8 +107,8 @@ drawn block extracted.
      - Rows split_fast_* at 1.62 and 1.98 V at every corner, each held by a goal to six times the offset
        sigma simulated at the same supply.
      - The goals split_over_sigma_fast_*.
-     - low-power met (worst ratio 9.58 at ff_hot, 1.2 V); fast mode missed at ff_hot (4.43 at 1.98 V), in
-       signoff/pending
+     - low-power met (worst ratio 8.51 at ff_hot, 1.2 V); fast mode missed at ff_hot (3.68 at 1.62 V and 5.16
+       at 1.98 V), in signoff/pending; every fast-mode read is correct without mismatch
    * - R2
      - CE, WE and SPEED latches reopen when CLK falls. A 10 ns high phase at 1.2 V, ss_cold, ends before
        sensing, and the next cycle's inputs can cancel or move SE.
@@ -132,7 +132,7 @@ drawn block extracted.
      - sa_offset and its offset-sigma rows; tests/test_sense_amp.py reads back a known 20 mV source in series
        with one input gate, in both signs, and shows a 20 mV source on a precharge gate moving the offset by
        less than 2 mV.
-     - met on the drawn amplifier: offset sigma at most 10.7 mV at 1.2 V and 12.8 mV in fast mode (30 samples at every corner and supply); the known-shift tests pass
+     - met on the drawn amplifier: offset sigma at most 10.9 mV at 1.2 V and 13.0 mV in fast mode (30 samples at every corner and supply); the known-shift tests pass
    * - R4
      - write_margin left its own worst cell, xr15c0, without an .ic, and in 53 of 124 samples the measured flip
        came from start-up.
@@ -141,7 +141,7 @@ drawn block extracted.
        already in its new state at the ramp start, or back in its old state at the end, prints no margin.
      - write_margin with 30 samples at every corner; tests/test_measurements.py runs the bench's measurements
        on known waveforms, with a flip during start-up, a flip back and a missing node.
-     - met: 256 mV at fs_hot, 1.2 V (mean minus 3 sigma of 30 samples), every sample written by its word line
+     - met: 259 mV at fs_hot, 1.2 V (mean minus 3 sigma of 30 samples), every sample written by its word line
    * - R5
      - The read energy window opened at the CLK edge, after the address had changed, and the row passed at
        7.93 pJ against 8 pJ.
@@ -150,7 +150,7 @@ drawn block extracted.
        sized to the extracted loads, and the sense amplifier was reworked for energy.
      - read_energy and the project row read_energy_goal (at most 7.2 pJ); the window's test in
        tests/test_measurements.py.
-     - met: 7.99 pJ at tt, 1.8 V with every block extracted; the goal of 7.2 pJ is missed and listed in signoff/pending
+     - met: 7.91 pJ at tt, 1.8 V with every block extracted; the goal of 7.2 pJ is missed and listed in signoff/pending
    * - R6
      - WDEN stayed high six chain stages after WL fell, and the unselected row grounds bridged driven-high and
        driven-low bitlines for that time (29.8 pJ at tt, 1.2 V).
@@ -160,7 +160,7 @@ drawn block extracted.
        one 14 (was 18).
      - The published rows write_energy_fast, write_energy_lp_sf_cold, write_energy_fast_ff_hot and their peak
        currents; write_bitlines_lp and write_bitlines_fast.
-     - low-power write 22.4 pJ at tt, 1.2 V and 33.3 pJ at sf_cold; fast-mode write 50.4 pJ at tt, 1.8 V, because the drive now holds both bitlines of the worst words for the whole pulse (F2)
+     - low-power write 22.8 pJ at tt, 1.2 V and 34.1 pJ at sf_cold; fast-mode write 50.8 pJ at tt, 1.8 V, because the drive now holds both bitlines of the worst words for the whole pulse (F2)
    * - R7
      - The offset's mean was left out of the split goals, and the bisection clipped silently at 64 mV.
      - Hides a function miss
@@ -168,7 +168,7 @@ drawn block extracted.
        either sign of the mean. The search covers the whole read, and a sample that clips or stays undecided
        at the end of the SE window prints no offset, which fails its row.
      - The goals split_margin_*; tests/test_sense_amp.py (a 1 V shift must clip and fail).
-     - low-power met (smallest margin 36.4 mV at ff_hot, 1.2 V); fast mode missed at ff_hot (-22.5 mV at 1.98 V), in signoff/pending
+     - low-power met (smallest margin 24.1 mV at ff_hot, 1.2 V); fast mode missed at ff_hot (-32.1 mV at 1.62 V), in signoff/pending
    * - R8
      - Nothing judged read_fast.errors at 1.62 V, and access took the first crossing of Q.
      - Hides a function miss
@@ -197,7 +197,7 @@ drawn block extracted.
      - The fast-mode minimum CLK high time is published at 5.5 ns, and the end of every access (SE and PCH_B
        back low) is held within 90 % of the published high time in both modes.
      - access_end_fast (at most 4.95 ns) and access_end_lp (at most 22.5 ns) at every corner.
-     - met: the access ends 4.61 ns after CLK at ss_cold, 1.62 V, and 20.6 ns at ss_cold, 1.2 V
+     - met: the access ends 4.50 ns after CLK at ss_cold, 1.62 V, and 19.8 ns at ss_cold, 1.2 V
    * - F1
      - The macro's configuration simulated the decoder and the write drivers from their schematics, and with
        them extracted the read took 8.28 pJ at tt, 1.8 V and the low-power write 11.64 ns at sf_cold, 1.2 V.
@@ -209,8 +209,8 @@ drawn block extracted.
        decoder's RWLB pull-down is lighter.
      - access_fast, access_lp, write_lp and read_energy at every corner on the macro with every block
        extracted; the README and datasheet label each figure as signoff does.
-     - met in the CI run of caaf538: access_fast 4.54 ns, access_lp 16.9 ns, write_lp 9.10 ns and read_energy
-       7.99 pJ with every block extracted, each row labelled as signoff labels it; the project goal of
+     - met in the CI run of 127c249: access_fast 4.42 ns, access_lp 16.0 ns, write_lp 9.09 ns and read_energy
+       7.91 pJ with every block extracted, each row labelled as signoff labels it; the project goal of
        7.2 pJ is missed (signoff/pending)
    * - F2
      - A write cost 40 to 45 pJ at 1.98 V with a 31 to 33 mA peak, mostly in the write drivers' gates and
@@ -221,7 +221,7 @@ drawn block extracted.
        current, so the energy and peak goals are not reached.
      - Project goals write_energy_goal (20 pJ) and write_peak_goal (15 mA); the energy breakdown by block in
        doc/design_notes.rst.
-     - open: 50.4 pJ at tt, 1.8 V and a 45.6 mA peak at ff_hot, 1.98 V in the CI run of caaf538, against
+     - open: 50.8 pJ at tt, 1.8 V and a 45.6 mA peak at ff_hot, 1.98 V in the CI run of 127c249, against
        goals of 20 pJ and 15 mA (signoff/pending)
    * - F3
      - No bench wrote the single-bit words over uniform arrays that size the write drivers.
@@ -231,7 +231,7 @@ drawn block extracted.
        at 1.62 V is held by write_end_fast.
      - write_lp, write_end_fast, write_bitlines_lp and write_bitlines_fast at every corner;
        tests/test_measurements.py.
-     - met in the CI run of caaf538: write_lp 9.10 ns, write_end_fast 3.54 ns and bitlines within 93.4 mV on
+     - met in the CI run of 127c249: write_lp 9.09 ns, write_end_fast 3.57 ns and bitlines within 93.5 mV on
        every word at every corner
    * - F4
      - The offset rows measure a hand-typed copy of the SE network.
@@ -252,3 +252,9 @@ drawn block extracted.
      - Data latches close only in a write's CLK high; decoder, latch, sense chain trimmed.
      - read_energy_after_* rows
      - met, 7.91 pJ
+   * - E2
+     - 100 ps steps integrated the 180 ps fast read pulse long; ff_hot splits published up to 20 % off.
+     - Wrong figure
+     - trap, step capped at 20 ps fast, 50 ps low-power.
+     - split rows
+     - 44.9 mV at ff_hot, 1.62 V

@@ -151,7 +151,7 @@ check_setup reports no unconstrained endpoint and no missing delay.
 Results
 -------
 
-``signoff sim signoff/hoard_latch.toml flow`` was run at commit d9c958d. Both modes routed with no
+The figures below are from the flow bench in the CI run of commit 127c249. Both modes routed with no
 violation. The violation count is the detailed router's DRC count after its last iteration plus the nets
 that fail the antenna check after routing, both from the route stage's metrics, summed over both modes. No
 antenna diode was inserted.
@@ -170,30 +170,30 @@ antenna diode was inserted.
      - 0
      - 0
      - 0.0000 ns
-     - 0.4452 ns
+     - 0.4954 ns
    * - fast
      - fast
      -
      -
      - 0.0000 ns
-     - 0.1069 ns
+     - 0.1333 ns
    * - low_power
      - slow
      - 0
      - 0
      - 0.0000 ns
-     - 1.2892 ns
+     - 1.3868 ns
    * - low_power
      - fast
      -
      -
      - 0.0000 ns
-     - 0.1733 ns
+     - 0.2016 ns
 
-The bench printed violations = 0, setup_slack_ns = 0.0000 and hold_slack_ns = 0.1069. The worst hold is
+The bench printed violations = 0, setup_slack_ns = 0.0000 and hold_slack_ns = 0.1333. At commit d9c958d the worst hold was
 the start gate's gating check at the fast corner in fast mode. Its nets are kept, so repair cannot widen it,
 and the flow warns that it could not bring that check within its 0.1 ns margin during clock tree repair,
-before routing. The setup margins beyond the latches were read from the final databases in a separate
+before routing. The setup margins beyond the latches were read at commit d9c958d from the final databases in a separate
 OpenROAD session with the flow's own SDC and parasitics:
 
 .. list-table::

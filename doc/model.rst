@@ -71,10 +71,11 @@ worse of
 
 with Phi the normal distribution. The bench prints the share in ppm, its base-10 logarithm and the margin in
 sigma. Eight samples leave the offset's mean with a standard error of about 2.5 mV and its sigma with one of
-about a quarter of itself, and the seed is the same at every corner, so the small positive mean that every
-run shows (4 to 6 mV) is that draw's. The sa_offset rows hold the offset on 30 samples of their own bench,
-which the datasheet gives as 10.67 mV sigma and 0.43 mV mean at ff_hot, 1.2 V, against 6.86 and 5.05 mV from the
-model's eight at the same corner.
+about a quarter of itself, and the seed is the same at every corner, so the mean of -4.9 to -6.2 mV that
+every run shows is that draw's. The sa_offset rows hold the offset on 30 samples of their own bench, which the
+datasheet gives as 10.85 mV sigma and -3.13 mV mean at ff_hot, 1.2 V and 12.19 mV and -3.89 mV at ff_hot,
+1.62 V, against 8.40 and -5.62 mV and 9.33 and -6.25 mV from the model's eight at the same corners (CI run of
+commit 127c249).
 
 Hold leakage
 ------------

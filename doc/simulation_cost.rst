@@ -13,12 +13,14 @@ bring such a run to 3.6 GB (write bench at sf_cold, 1.2 V, commit d7c8fd7), and 
 simulates every block extracted. The operating point of the whole macro did not converge within 15 minutes, so
 the macro benches start from their preloaded cells with uic.
 
-The CI run of commit caaf538, the first with every block extracted in every macro bench and with the write
-benches' single-bit words, took 3,997 s on 8 cores and 303.4 CPU-minutes, five simulations at a time: 804 s
-for the six checkerboards of signoff/hl_array.toml and 3,091 s for the spec check of signoff/hoard_latch.toml.
-That is over the 45 minutes and 180 CPU-minutes that CI allows, and the estimate below, made before the write
-benches gained their words and the macro benches the extracted periphery, was short by about 100 CPU-minutes.
-The figures of single runs below were not measured again on that commit.
+The CI run of commit 127c249 took 5,913 s on 8 cores and 570.8 CPU-minutes, six simulations at a time: 993 s
+for the six checkerboards of signoff/hl_array.toml and 4,742 s for the spec check of signoff/hoard_latch.toml,
+with pytest beside them. Read from its run folders (the first to the last file of each run, so a run's wall
+time beside five others), its macro runs took about 680 s a checkerboard, 1,690 s a march, 300 s a write,
+266 s a fast read and 490 s a low-power read, 400 s the energy bench and 190 s a model run, and its samples
+about 7 s an offset sample and 14 s a write-margin sample. That is over the 45 minutes and 180 CPU-minutes
+that CI allows (signoff/pending). The figures of single runs below were measured on the commits that they
+name, not on that one.
 
 Cost of each bench
 ------------------
@@ -199,10 +201,12 @@ Scheduling
 
 signoff schedules by count alone (``-j``), and has no other scheduling setting. The Makefile's sign-off starts
 one simulation a core, but no more than memory holds with 2 GB to spare at each configuration's largest run:
-ARRAY_RUN_GB and MACRO_RUN_GB, both 3.6 GB, since every macro bench and the drawn blocks' checkerboard
-simulate every block extracted (a read_lp run at tt, 1.2 V peaked at 3.59 GB, a checkerboard at tt, 1.2 V at
-3.58 GB, in signoff sim on this machine). /proc/meminfo counts kibibytes, which the rule converts to
-gigabytes. That is six at a time on 8 cores and 24 GB, so the drawn blocks' six checkerboards run in one round,
+ARRAY_RUN_GB and MACRO_RUN_GB, both 3.7 GB, since every macro bench and the drawn blocks' checkerboard
+simulate every block extracted (a read_lp run at tt, 1.2 V peaked at 3.68 GB and a checkerboard at tt, 1.2 V
+at 3.67 GB in signoff sim on this machine, and four macro runs read during the CI run of commit 127c249
+held 3.68 GB each).
+/proc/meminfo counts kibibytes, which the rule converts to gigabytes. That is six at a time on 8 cores and
+24 GiB, so the drawn blocks' six checkerboards run in one round,
 and two on a 2-core machine, where more runs at a time only add memory. Both figures are set where the
 Makefile names them, by whoever changes a run's memory.
 

@@ -564,7 +564,7 @@ def energy_bench():
 
 # The fast read pulse is one chain stage, about 180 ps on the row ground at ff_hot, and the split is its
 # integral, so the read bench integrates with trap and caps the step where halving it moves the split by
-# less than 2 % (ff_hot, 1.62 and 1.2 V: 1.9 and 1.7 %). Twice the low-power step moved it by 3.5 %, and
+# less than 2 % (ff_hot, 1.62 and 1.2 V: 1.9 and 0.1 %). Twice the low-power step moved it by 4.8 %, and
 # gear needed half these steps for about the same figures, and took longer.
 READ_STEP = {"fast": "20p", "low_power": "50p"}
 

@@ -370,9 +370,9 @@ gave these splits:
      - 96.14 / 93.45 / 92.50 mV
    * - trap, 20 / 10 ps (fast); 100 / 50 / 25 ps (low-power)
      - 44.90 / 44.05 mV
-     - 95.65 / 92.37 / 90.86 mV
+     - 96.84 / 92.37 / 92.46 mV
 
 Halving trap's step from 20 to 10 ps moved the fast split by 1.9 %, and from 50 to 25 ps the low-power
-split by 1.7 %; from 100 to 50 ps it moved by 3.5 %. The access time moved by at most 1 % between these
+split by 0.1 %; from 100 to 50 ps it moved by 4.8 %. The access time moved by about 1 % at most between these
 runs. gear needed half trap's step for about the same figures. Run by signoff sim on this machine with other
 simulations beside it, the bench took 343 s at ff_hot, 1.62 V (trap, 20 ps).

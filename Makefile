@@ -79,7 +79,7 @@ signoff: build
 
 # the tests run beside the sign-off's simulations, and their log is printed after the sign-off's
 check: build
-	@$(PYTHON) -m pytest -q tests > build/test.log 2>&1 & tests=$$!; \
+	@$(MAKE) --no-print-directory test > build/test.log 2>&1 & tests=$$!; \
 	$(MAKE) --no-print-directory signoff; signed=$$?; \
 	wait $$tests; tested=$$?; \
 	echo "--- tests (pytest)"; cat build/test.log; \
